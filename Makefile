@@ -1,13 +1,14 @@
 # doorpulse build
 
-CELLS  := oneshot dco_ring dco_dac dco_caps mask_generator predriver driver dcblock decap
+CELLS  := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETDIR := build/netlist
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
 CORNER ?= typical
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist run test signoff clean dco-range dco-pushing mask-window
+.PHONY: all netlist benches run test signoff clean
 
-all: netlist
+all: netlist benches
 
 netlist: $(CELLS:%=$(NETDIR)/%.spice)
 
@@ -20,5 +21,28 @@ $(NETDIR)/%.spice: xschem/%.sch
 	@rm -f $(NETDIR)/$*.raw.spice
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
 
+# Paste the shared control scripts into the bench decks
+benches:
+	tclsh tools/benches.tcl
+
+# Whole transmitter at the typical corner, with a plot
+run: all
+	@python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install --quiet matplotlib numpy
+	tools/show.sh $(CORNER)
+
+# Measurement tests, then sign-off on every configuration
+test: all
+	tclsh tests/run.tcl
+	$(MAKE) --no-print-directory signoff
+
+signoff: all
+	@status=0; for config in $(CONFIGS); do \
+	    signoff run $$config 2>&1 | tee build/signoff.log; \
+	    tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
+	done; \
+	echo; echo "signoff/pending:"; cat signoff/pending; \
+	echo; tclsh tools/bench_seconds.tcl; \
+	exit $$status
+
 clean:
-	rm -rf build
+	rm -rf build spec

@@ -1,0 +1,65 @@
+* code search for one carrier
+* Pasted into a bench deck by tools/benches.tcl. The deck sets the vector target
+* (Hz) first; the search leaves the best code's run as the current plot, with
+* code_c, code_f and the spectrum variables of that run.
+let best_code = -1
+let best_error = 1e12
+let coarse_error = 1e12
+let coarse_code = 0
+let fine_low = 0
+let fine_high = 255
+let step = 0
+
+* sweep C at mid F, bisect F in the chosen band, then rerun the best code
+while step < 14
+  if step < 5
+    let ccode = step
+    let fcode = 128
+  else
+    let ccode = coarse_code
+    let fcode = floor((fine_low + fine_high) / 2)
+  end
+  if step = 13
+    let ccode = floor(best_code / 256)
+    let fcode = best_code - 256 * ccode
+  end
+  alterparam ccode = $&ccode
+  alterparam fcode = $&fcode
+  reset
+  tran 2p 5.5n 0 5p
+
+  let spectrum_in = v(rf)
+  set spectrum_from = 0.5e-9
+  set spectrum_to = 5.5e-9
+*@ spectrum
+  let peak = 0
+  if $spectrum_status eq good
+    let peak = $spectrum_peak_hz
+  end
+  let error = abs(peak - target)
+  echo search run $&step c $&ccode f $&fcode peak $&peak
+
+  * keep the best code seen
+  if error < best_error
+    let best_error = error
+    let best_code = 256 * ccode + fcode
+  end
+
+  * choose the band, then narrow F
+  if step < 5
+    if error < coarse_error
+      let coarse_error = error
+      let coarse_code = ccode
+    end
+  else
+    if peak < target
+      let fine_low = fcode
+    else
+      let fine_high = fcode
+    end
+  end
+  let step = step + 1
+end
+let code_c = floor(best_code / 256)
+let code_f = best_code - 256 * code_c
+echo best code c $&code_c f $&code_f

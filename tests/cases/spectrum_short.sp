@@ -1,0 +1,15 @@
+* spectrum of a 1 ns burst at 4.5 GHz
+* expect spectrum_peak_hz 4.5000e9 1e6
+* expect spectrum_bw10_hz 1477.66e6 3e6
+B1 a 0 v = (time >= 1n && time <= 2n) ? sin(2*pi*4.5e9*(time-1n) + pi/4) : 0
+R1 a 0 1k
+.control
+tran 1p 5n 0 1p
+let spectrum_in = v(a)
+set spectrum_from = 0.5e-9
+set spectrum_to = 4.5e-9
+*@ spectrum
+echo spectrum_peak_hz = $spectrum_peak_hz
+echo spectrum_bw10_hz = $spectrum_bw10_hz
+.endc
+.end

@@ -1,0 +1,21 @@
+#!/usr/bin/env tclsh
+# Bench deck generator
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tools paste.tcl]
+set out [file join $root build bench]
+file mkdir $out
+
+# Write the single-purpose benches
+foreach name {function idle ripple prf show} {
+    emit [file join $out $name.sp] [expand $root [slurp [file join $root bench src $name.sp]]]
+    puts "wrote build/bench/$name.sp"
+}
+
+# Write one channel bench for each carrier
+set template [slurp [file join $root bench src chan.sp]]
+foreach {name hertz} {chan3494 3494.4e6 chan3994 3993.6e6 chan4493 4492.8e6} {
+    set text [string map [list @target@ $hertz @name@ $name] $template]
+    emit [file join $out $name.sp] [expand $root $text]
+    puts "wrote build/bench/$name.sp"
+}
