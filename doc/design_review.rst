@@ -1,0 +1,69 @@
+Design review
+=============
+
+The plan was reviewed before design work began. Each finding below has the case that fails without its fix, its severity, the fix that the design carries, and the test or run that covers it. "Pending" in the last column means that the run exists but its result is not yet recorded here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - chan4493 at slow, C = 0, full F: a ring at the carrier rate with starving, enable devices, capacitor switches and presets stays near 3 GHz
+     - blocks tuning rows
+     - the ring runs at a third of the carrier, three identical stages, and the driver's slice groups combine adjacent phases
+     - ``make dco-range`` at slow, slow_cold and fast (doc/blocks/dco.rst)
+   * - R2
+     - chan3494 at slow: 13 FO4 of gates plus a wait for the first ring cycle give about 1.7 ns to half amplitude
+     - blocks latency rows
+     - a fast EN branch raises MASK and the cascode window beside the ring start, and the TSPC chain only ends the burst
+     - latency rows of the chan benches, at every corner
+   * - R3
+     - fast corner, 3494 code: a cascode gated by MASK sees the ringing tank at its drain with its gate grounded, above 1.65 V
+     - breaks the 1.65 V stress rule
+     - thin-oxide cascode whose gate stays high from EN to STOP, MASK gates the lower devices
+     - vgd_max of every chan bench, held by the cascode_stress rows
+   * - R4
+     - chan4493 at slow: a TSPC chain at the carrier rate misses MASK and STOP, and the backstop gives an 8 ns burst
+     - blocks bandwidth_4493
+     - the chain counts ring half-periods, at most 1.6 GHz
+     - ``make mask-window`` at slow and slow_cold from 1.0 to 1.6 GHz (doc/blocks/oneshot_mask.rst)
+   * - R5
+     - function at typical: the chain holds ones after STOP stops the ring, so the second edge gives no burst, and dynamic nodes drift to mid-rail in a long sleep
+     - blocks function rows and idle power
+     - a stacked preset on every TSPC and latch node on EN low, reset wins in the latch
+     - idle bench from initial conditions opposite to every preset (node_error_mv), function bench at every corner
+   * - R6
+     - a 400 ns deck with no TMAX steps at TSTEP through idle time and takes up to an hour
+     - blocks the CI time limits
+     - every deck sets a TMAX, prf measures two periods, CI prints each bench's seconds
+     - the CI log
+   * - R7
+     - ripple at slow_cold: only falling edges starved, rising edges push by about -1.7 per volt
+     - blocks ripple_pushing at slow_cold
+     - both edges starved, or unstarved edges under 15% of the period
+     - ``make dco-pushing`` at every corner, ripple bench
+   * - R8
+     - 12 carrier cycles at 3494 MHz give about 424 MHz of bandwidth
+     - misses 500 MHz outside CI
+     - MW selects 4.5 to 9 carrier cycles
+     - chan3494 with MW = 11 (pending)
+   * - R9
+     - a 4.000 GHz sine gated for 2 ns peaks at 3.9905 GHz, not 4.000 GHz, because of the negative-frequency image
+     - the spectrum test's answer was wrong
+     - the known answer starts at 45 degrees (4.000 GHz, 738 MHz), with sine and cosine as two more cases
+     - tests/cases/spectrum_burst45.sp, spectrum_burst_sine.sp, spectrum_burst_cosine.sp
+   * - R10
+     - the kit's bondpad model is empty, so no bench sees pad capacitance
+     - bench load lacked the pad
+     - 80 fF of pad capacitance before 50 ohm in every bench
+     - bench/fixture.sp
+   * - R11
+     - prf at typical: 15 TSPC stages at the carrier rate take 3.1 pJ of clock energy
+     - energy line missing
+     - the chain runs at a third of the rate, and the budget has a phase distribution line
+     - prf bench, energy_pj
