@@ -33,7 +33,7 @@ while step < 14
   set spectrum_to = 5.5e-9
 *@ spectrum
   let peak = 0
-  if $spectrum_status eq good
+  if $spectrum_good = 1
     let peak = $spectrum_peak_hz
   end
   let error = abs(peak - target)

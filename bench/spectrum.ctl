@@ -1,7 +1,8 @@
 * spectrum of one burst
 * Pasted into each bench deck by tools/benches.tcl. The deck sets the vector
 * spectrum_in and the variables spectrum_from and spectrum_to (seconds) first.
-set spectrum_status = bad
+set numdgt = 12
+set spectrum_good = 0
 set spectrum_source = $curplot
 
 * resample the window on a uniform grid
@@ -11,7 +12,7 @@ let spectrum_count = length(time)
 let spectrum_first = floor(spectrum_count * mean(time lt $spectrum_from))
 let spectrum_last = floor(spectrum_count * mean(time le $spectrum_to)) - 1
 if spectrum_last - spectrum_first < 20
-  echo spectrum error: the window $spectrum_from to $spectrum_to holds too few samples
+  echo spectrum not measured, the window $spectrum_from to $spectrum_to holds too few samples
 else
   let spectrum_time = time[spectrum_first, spectrum_last]
   let spectrum_wave = spectrum_in[spectrum_first, spectrum_last]
@@ -47,10 +48,10 @@ else
   end
 
   if spectrum_top le 0
-    echo spectrum error: the window holds no signal
+    echo spectrum not measured, the window holds no signal
   else
     if spectrum_power[spectrum_low] ge spectrum_floor or spectrum_power[spectrum_high] ge spectrum_floor
-      echo spectrum error: a -10 dB edge lies outside 2.5 to 6 GHz
+      echo spectrum not measured, a -10 dB edge lies outside 2.5 to 6 GHz
     else
       * interpolate each edge in power
       let spectrum_below = spectrum_power[spectrum_low]
@@ -76,7 +77,7 @@ else
       set spectrum_peak_hz = "$&spectrum_peak_value"
       set spectrum_bw10_hz = "$&spectrum_bw10_value"
       set spectrum_spur_db = "$&spectrum_spur_value"
-      set spectrum_status = good
+      set spectrum_good = 1
     end
   end
 end

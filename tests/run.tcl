@@ -30,12 +30,13 @@ proc figures {log} {
 
 # Judge one case against the expectations in its header
 proc judge {text log} {
-    set errors [regexp -all -line {^(Error|.*error:)} $log]
+    set errors [regexp -all -line {^Error} $log]
     set found [figures $log]
     set wanted {}
     set failure_expected 0
+    set message ""
     foreach line [split $text \n] {
-        if {[regexp {^\* expect failure} $line]} {
+        if {[regexp {^\* expect failure ?(.*)$} $line -> message]} {
             set failure_expected 1
         } elseif {[regexp {^\* expect (\w+) (\S+) (\S+)} $line -> key value tolerance]} {
             lappend wanted $key $value $tolerance
@@ -44,6 +45,9 @@ proc judge {text log} {
     if {$failure_expected} {
         if {$errors == 0 && [dict size $found] > 0} {
             return "gave figures [dict keys $found] with no error"
+        }
+        if {$message ne "" && [string first $message $log] < 0} {
+            return "did not say '$message'"
         }
         return ""
     }

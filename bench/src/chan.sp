@@ -15,7 +15,7 @@ let target = @target@
 *@ search
 
 * report the best run
-if $spectrum_status eq bad
+if $spectrum_good = 0
   echo @name@ figures missing: the best code gave no spectrum
 else
   let error_mhz = abs($spectrum_peak_hz - target) / 1e6

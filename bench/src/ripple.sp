@@ -31,7 +31,7 @@ while phase < 360
   set spectrum_from = 0.5e-9
   set spectrum_to = 5.5e-9
 *@ spectrum
-  if $spectrum_status eq good
+  if $spectrum_good = 1
     let shift = abs($spectrum_peak_hz - quiet_peak) / 1e6
   else
     let shift = 1e6

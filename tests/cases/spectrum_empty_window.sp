@@ -1,5 +1,5 @@
 * spectrum over a window past the end of the run
-* expect failure
+* expect failure spectrum not measured
 B1 a 0 v = (time >= 1n && time <= 3n) ? sin(2*pi*4e9*(time-1n) + pi/4) : 0
 R1 a 0 1k
 .control
@@ -8,7 +8,7 @@ let spectrum_in = v(a)
 set spectrum_from = 6e-9
 set spectrum_to = 9e-9
 *@ spectrum
-if $spectrum_status eq good
+if $spectrum_good = 1
   echo spectrum_peak_hz = $spectrum_peak_hz
 end
 .endc
