@@ -6,7 +6,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
 CORNER ?= typical
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist benches run test signoff clean
+.PHONY: all netlist benches run test signoff clean driver-block
 
 all: netlist benches
 
@@ -43,6 +43,16 @@ signoff: all
 	echo; echo "signoff/pending:"; cat signoff/pending; \
 	echo; tclsh tools/bench_seconds.tcl; \
 	exit $$status
+
+# Block run of the predriver, driver, DC block and decap
+driver-block: $(NETDIR)/predriver.spice $(NETDIR)/driver.spice $(NETDIR)/dcblock.spice $(NETDIR)/decap.spice
+	@mkdir -p build/driver-$(CORNER)
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/driver-$(CORNER)/
+	tclsh tools/corner_header.tcl $(CORNER) > build/driver-$(CORNER)/hdr.spice
+	echo 'source tools/paste.tcl; emit build/driver-$(CORNER)/driver.sp [expand [pwd] [slurp bench/blocks/driver.sp]]' | tclsh
+	cd build/driver-$(CORNER) && PDK=ihp-sg13g2 ngspice -b driver.sp > driver.log 2>&1
+	@grep -E '^(network|ring rate|idle|driver block)' build/driver-$(CORNER)/driver.log
+	@! grep -q 'failed measures' build/driver-$(CORNER)/driver.log
 
 clean:
 	rm -rf build spec

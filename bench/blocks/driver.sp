@@ -62,7 +62,7 @@ Iprobe out 0 dc 0 ac 1
 .control
 set num_threads=1
 set rates = ( 1.165e9 1.331e9 1.498e9 )
-save v(rf) v(out) v(win) v(vdd) v(en_fast) v(ph1) i(vsense_coil) i(vsense_pre) i(vsense_ph1) i(vsense_en) i(vsense_mask)
+save v(rf) v(out) v(win) v(vdd) v(en_fast) i(vsense_coil) i(vsense_pre) i(vsense_ph1) i(vsense_en) i(vsense_mask)
 set failures = 0
 
 * find the peak of the network transimpedance
@@ -84,6 +84,8 @@ foreach rate $rates
   reset
   echo "ring rate $rate Hz: running"
   tran 2p 8n 0 20p
+
+  * repeat the burst timing for the measures
   let period = 1/$rate
   let t_en = 1n
   let t_ring = t_en + 100p
