@@ -6,7 +6,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
 CORNER ?= typical
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist benches run test signoff clean driver-block
+.PHONY: all netlist benches run test signoff clean driver-block block-oneshot block-mask_window mask-window
 
 all: netlist benches
 
@@ -53,6 +53,23 @@ driver-block: $(NETDIR)/predriver.spice $(NETDIR)/driver.spice $(NETDIR)/dcblock
 	cd build/driver-$(CORNER) && PDK=ihp-sg13g2 ngspice -b driver.sp > driver.log 2>&1
 	@grep -E '^(network|ring rate|idle|driver block)' build/driver-$(CORNER)/driver.log
 	@! grep -q 'failed measures' build/driver-$(CORNER)/driver.log
+
+# Run one block deck at CORNER in its own folder
+BLOCKDIR := build/blocks
+block-oneshot: $(NETDIR)/oneshot.spice
+block-mask_window: $(NETDIR)/mask_generator.spice $(NETDIR)/predriver.spice
+block-oneshot block-mask_window: block-%: bench/blocks/%.sp
+	@mkdir -p $(BLOCKDIR)/$(CORNER)
+	tclsh tools/corner_header.tcl $(CORNER) > $(BLOCKDIR)/$(CORNER)/hdr.spice
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $< $(BLOCKDIR)/$(CORNER)/
+	cd $(BLOCKDIR)/$(CORNER) && PDK=ihp-sg13g2 ngspice -b $*.sp > $*.log 2>&1
+	@! grep -i '^error' $(BLOCKDIR)/$(CORNER)/$*.log
+	@sed -n '/results/,$$p' $(BLOCKDIR)/$(CORNER)/$*.log | grep -v '^$$\|^Note'
+	@grep '^mask_window:' $(BLOCKDIR)/$(CORNER)/$*.log || true
+
+# Window and STOP at the corners of the review
+mask-window:
+	for c in slow slow_cold typical; do $(MAKE) block-mask_window CORNER=$$c || exit 1; done
 
 clean:
 	rm -rf build spec

@@ -6,7 +6,7 @@
 
 .param rate=1.3e9 mwcode=2
 .param period={1/rate}
-.param start=2n lead=100p late=150p width=7n edge=20p
+.param start=2n lead=100p late=270p late_b=430p width=7n edge=20p
 .param first={start+lead}
 .param cycles={floor(width*rate+0.5)}
 
@@ -23,16 +23,17 @@ Vmw1 mw1s 0 {vdd*floor(mwcode/2)}
 Rmw0 mw0s mw0 1k
 Rmw1 mw1s mw1 1k
 
-* en_fast, en_slow and en_slow_b through transistor inverters
+* en_fast, en_slow and en_slow_b through transistor inverters, timed as the oneshot at slow
 Vfast fast_src 0 pulse({vdd} 0 {start} {edge} {edge} {width} 1)
 Vslow slow_src 0 pulse({vdd} 0 {start+late} {edge} {edge} {width} 1)
+Vslow_b slow_b_src 0 pulse(0 {vdd} {start+late_b} {edge} {edge} {width} 1)
 .subckt bench_inverter a y vdd wp=4u wn=2u
 XP y a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1
 XN y a 0 0 sg13_lv_nmos w={wn} l=0.13u ng=1
 .ends
 Xfast fast_src en_fast vbench bench_inverter wp=24u wn=12u
 Xslow slow_src en_slow vbench bench_inverter wp=16u wn=8u
-Xslow_b en_slow en_slow_b vbench bench_inverter wp=16u wn=8u
+Xslow_b slow_b_src en_slow_b vbench bench_inverter wp=16u wn=8u
 Cfast en_fast 0 40f
 Cslow en_slow 0 50f
 Cslow_b en_slow_b 0 50f
@@ -64,8 +65,9 @@ Xph3 ph3_src gate ph3 vbench bench_nand
 Vprobe1 ph1 ph1_cell 0
 Vprobe2 ph2 ph2_cell 0
 Vprobe3 ph3 ph3_cell 0
+Vprobe_fast en_fast fast_cell 0
 
-Xcell en_fast en_slow en_slow_b ph1_cell ph2_cell ph3_cell mw0 mw1 mask stop vdd_cell 0 mask_generator
+Xcell fast_cell en_slow en_slow_b ph1_cell ph2_cell ph3_cell mw0 mw1 mask stop vdd_cell 0 mask_generator
 
 * loads: the predriver on MASK, slice and cascode gates on its outputs, the oneshot reset on STOP
 Xpre ph1 ph2 ph3 mask en_fast g1 g2 g3 win vdd_pre 0 predriver
@@ -77,12 +79,12 @@ Cstop stop 0 30f
 
 * every count and preset node starts opposite to its idle level
 .ic v(xcell.step0_b)=0 v(xcell.step1)={vdd} v(xcell.step2_b)=0 v(xcell.step3)={vdd}
-.ic v(xcell.step4_b)=0 v(xcell.kill)={vdd} v(xcell.next_even)=0 v(xcell.next_odd)=0
+.ic v(xcell.step4_b)=0 v(xcell.kill)={vdd} v(xcell.after_even)=0 v(xcell.after_odd)=0
 .ic v(xcell.stop_pre)={vdd}
 
-.save v(ph1) v(ph3) v(mask) v(stop) v(en_fast) v(vbench) i(vcell) i(vprobe1) i(vprobe2) i(vprobe3)
+.save v(ph1) v(ph2) v(ph3) v(mask) v(stop) v(en_fast) v(vbench) i(vcell) i(vprobe1) i(vprobe2) i(vprobe3) i(vprobe_fast)
 .save v(xcell.step0_b) v(xcell.step1) v(xcell.step2_b) v(xcell.step3) v(xcell.step4_b)
-.save v(xcell.kill) v(xcell.next_even) v(xcell.next_odd) v(xcell.stop_pre)
+.save v(xcell.kill) v(xcell.after_even) v(xcell.after_odd) v(xcell.stop_pre)
 
 .control
 set num_threads=1
@@ -128,18 +130,29 @@ tran 2p 12n 0 15p
 let supply = v(vbench)[0]
 let half = supply/2
 meas tran edge1 when v(ph1)=$&half rise=2
+meas tran edge2 when v(ph2)=$&half rise=2
 meas tran edge3 when v(ph3)=$&half rise=2
 let from1 = edge1-80p
 let to1 = edge1+150p
+let from2 = edge2-80p
+let to2 = edge2+150p
 let from3 = edge3-80p
 let to3 = edge3+150p
 meas tran charge1 integ i(vprobe1) from=$&from1 to=$&to1
+meas tran charge2 integ i(vprobe2) from=$&from2 to=$&to2
 meas tran charge3 integ i(vprobe3) from=$&from3 to=$&to3
 meas tran burst_charge integ i(vcell) from=1.8n to=11n
-let ph1_ff = -charge1/supply*1e15
-let ph3_ff = -charge3/supply*1e15
+meas tran mask_lead trig v(en_fast) val=$&half rise=1 targ v(mask) val=$&half rise=1
+meas tran fast_charge integ i(vprobe_fast) from=1.9n to=2.6n
+let fast_ff = fast_charge/supply*1e15
+echo "mask_window: en_fast pin load $&fast_ff fF"
+let mask_lead_ps = mask_lead*1e12
+echo "mask_window: MASK rises $&mask_lead_ps ps after en_fast"
+let ph1_ff = charge1/supply*1e15
+let ph2_ff = charge2/supply*1e15
+let ph3_ff = charge3/supply*1e15
 let burst_pj = -burst_charge*supply*1e12
-echo "mask_window: phase load ph1 $&ph1_ff fF, ph3 $&ph3_ff fF, burst energy $&burst_pj pJ without phase drive"
+echo "mask_window: phase load ph1 $&ph1_ff fF, ph2 $&ph2_ff fF, ph3 $&ph3_ff fF, burst energy $&burst_pj pJ without phase drive"
 destroy all
 
 * one burst from the reversed start, then 100 ns of idle
@@ -155,7 +168,7 @@ foreach n step1 step3 kill stop_pre
     let worst = level
   end
 end
-foreach n step0_b step2_b step4_b next_even next_odd
+foreach n step0_b step2_b step4_b after_even after_odd
   let level = abs(supply - v(xcell.$n)[length(v(xcell.$n))-1])
   if level gt worst
     let worst = level

@@ -13,16 +13,18 @@ Vreversed vs_reversed 0 {vdd}
 Rreversed vs_reversed vdd_reversed 0.5
 
 * DATA with 100 ps edges through 100 ohm
-* The fall at 6 ns lands while STOP is high and must be dropped.
-Vdata datas 0 pwl(0 0 2n 0 2.1n {vdd} 6n {vdd} 6.1n 0 18n 0 18.1n {vdd} 30n {vdd} 30.1n 0)
+* The fall at 7 ns lands while STOP is held high and must be dropped.
+Vdata datas 0 pwl(0 0 2n 0 2.1n {vdd} 7n {vdd} 7.1n 0 18n 0 18.1n {vdd} 30n {vdd} 30.1n 0)
 Rnormal_data datas data_normal 100
 Rbackstop_data datas data_backstop 100
 Rreversed_data datas data_reversed 100
 
 * STOP about 2.5 ns after en_fast, from a chain of slow inverters
+* STOP is also held high from 6 to 9 ns, so the drop test does not depend on the chain delay.
+Vforce force 0 pulse(0 {vdd} 6n 50p 50p 3n 1)
 .subckt slow_inverter a y vdd
-XP y a vdd vdd sg13_lv_pmos w=0.5u l=0.7u ng=1
-XN y a 0 0 sg13_lv_nmos w=0.3u l=0.7u ng=1
+XP y a vdd vdd sg13_lv_pmos w=0.5u l=0.6u ng=1
+XN y a 0 0 sg13_lv_nmos w=0.3u l=0.6u ng=1
 .ends
 .subckt stop_delay a y vdd
 X1 a d1 vdd slow_inverter
@@ -33,17 +35,24 @@ X5 d4 d5 vdd slow_inverter
 X6 d5 d6 vdd slow_inverter
 X7 d6 d7 vdd slow_inverter
 X8 d7 d8 vdd slow_inverter
-XP y d8 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XN y d8 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
-XQ d9 y vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XM d9 y 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+XP y_b d8 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XN y_b d8 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+XQ y y_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XM y y_b 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+.ends
+.subckt stop_source fast force stop vdd
+Xchain fast delayed vdd stop_delay
+XPa m delayed vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+XPb either force m vdd sg13_lv_pmos w=4u l=0.13u ng=1
+XNa either delayed 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+XNb either force 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+XPo stop either vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+XNo stop either 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
 .ends
 
 * cell with STOP from the delay chain
 Xnormal data_normal stop_normal fast_normal fast_b_normal slow_normal slow_b_normal vdd_normal 0 oneshot
-Xnormal_stop fast_normal stop_normal_b vbench stop_delay
-XPinv stop_normal stop_normal_b vbench vbench sg13_lv_pmos w=2u l=0.13u ng=1
-XNinv stop_normal stop_normal_b 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+Xnormal_stop fast_normal force stop_normal vbench stop_source
 Cnormal_fast fast_normal 0 80f
 Cnormal_fast_b fast_b_normal 0 40f
 Cnormal_slow slow_normal 0 60f
@@ -59,9 +68,7 @@ Cbackstop_slow_b slow_b_backstop 0 60f
 
 * cell started with every latch node opposite to its preset
 Xreversed data_reversed stop_reversed fast_reversed fast_b_reversed slow_reversed slow_b_reversed vdd_reversed 0 oneshot
-Xreversed_stop fast_reversed stop_reversed_b vbench stop_delay
-XPrinv stop_reversed stop_reversed_b vbench vbench sg13_lv_pmos w=2u l=0.13u ng=1
-XNrinv stop_reversed stop_reversed_b 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+Xreversed_stop fast_reversed force stop_reversed vbench stop_source
 Creversed_fast fast_reversed 0 80f
 Creversed_fast_b fast_b_reversed 0 40f
 Creversed_slow slow_reversed 0 60f
@@ -78,7 +85,8 @@ Creversed_slow_b slow_b_reversed 0 60f
 .control
 set num_threads=1
 echo "oneshot: transient with three copies of the cell"
-tran 5p 135n 0 20p
+* Start from the initial conditions without an operating point, which fails at slow_cold with the reversed copy.
+tran 5p 135n 0 20p uic
 let supply = v(vbench)[0]
 let half = supply/2
 
@@ -93,13 +101,12 @@ meas tran fall_fast trig v(data_normal) val=$&half fall=1 td=25n targ v(fast_nor
 meas tran fall_slow trig v(data_normal) val=$&half fall=1 td=25n targ v(slow_normal) val=$&half rise=1 td=25n
 
 * EN pulse and STOP
-meas tran stop_after trig v(fast_normal) val=$&half rise=1 targ v(stop_normal) val=$&half rise=1
-meas tran en_width trig v(fast_normal) val=$&half rise=1 targ v(fast_normal) val=$&half fall=1
-meas tran stop_fall when v(stop_normal)=$&half fall=1
-meas tran dropped_peak max v(fast_normal) from=6.05n to=17n
+meas tran stop_after trig v(fast_normal) val=$&half rise=1 td=1n targ v(stop_normal) val=$&half rise=1 td=1n
+meas tran en_width trig v(fast_normal) val=$&half rise=1 td=1n targ v(fast_normal) val=$&half fall=1 td=1n
+meas tran dropped_peak max v(fast_normal) from=7.05n to=17n
 
 * backstop with STOP held low
-meas tran backstop trig v(fast_backstop) val=$&half rise=1 targ v(fast_backstop) val=$&half fall=1
+meas tran backstop trig v(fast_backstop) val=$&half rise=1 td=1n targ v(fast_backstop) val=$&half fall=1 td=1n
 
 * idle current after the bursts
 meas tran idle_current avg i(vnormal) from=115n to=135n
@@ -119,13 +126,12 @@ let fall_fast_ps = fall_fast*1e12
 let fall_slow_ps = fall_slow*1e12
 let stop_after_ns = stop_after*1e9
 let en_width_ns = en_width*1e9
-let stop_fall_ns = stop_fall*1e9
 let backstop_ns = backstop*1e9
 let idle_uw = -idle_current*supply*1e6
 let node_error_mv = 1e3*max(vecmax(abs(latch_b_end-supply)), max(abs(latch_end), abs(timer_end)))
 let dropped = dropped_peak lt half
 print rise_fast_ps rise_fast_b_ps rise_slow_ps rise_slow_b_ps fall_fast_ps fall_slow_ps
-print stop_after_ns en_width_ns stop_fall_ns dropped_peak dropped backstop_ns
+print stop_after_ns en_width_ns dropped_peak dropped backstop_ns
 print idle_uw node_error_mv reversed_peak
 .endc
 .end
