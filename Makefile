@@ -6,7 +6,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
 CORNER ?= typical
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist benches run test signoff clean driver-block block-oneshot block-mask_window mask-window
+.PHONY: all netlist benches run test signoff clean driver-block block-oneshot block-mask_window mask-window dco-range dco-pushing
 
 all: netlist benches
 
@@ -53,6 +53,15 @@ driver-block: $(NETDIR)/predriver.spice $(NETDIR)/driver.spice $(NETDIR)/dcblock
 	cd build/driver-$(CORNER) && PDK=ihp-sg13g2 ngspice -b driver.sp > driver.log 2>&1
 	@grep -E '^(network|ring rate|idle|driver block)' build/driver-$(CORNER)/driver.log
 	@! grep -q 'failed measures' build/driver-$(CORNER)/driver.log
+
+# Block runs of the DCO, range and pushing
+dco-range dco-pushing: dco-%: $(NETDIR)/dco_ring.spice $(NETDIR)/dco_caps.spice $(NETDIR)/dco_dac.spice $(NETDIR)/predriver.spice $(NETDIR)/decap.spice
+	@mkdir -p build/dco-$*-$(CORNER)
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/dco-$*-$(CORNER)/
+	tclsh tools/corner_header.tcl $(CORNER) > build/dco-$*-$(CORNER)/hdr.spice
+	cp bench/blocks/dco_$*.sp build/dco-$*-$(CORNER)/
+	cd build/dco-$*-$(CORNER) && PDK=ihp-sg13g2 ngspice -b dco_$*.sp > dco_$*.log 2>&1
+	@grep -E '^(carrier|failed_cases|idle_|burst_energy|code|pushing|fine_step)' build/dco-$*-$(CORNER)/dco_$*.log
 
 # Run one block deck at CORNER in its own folder
 BLOCKDIR := build/blocks

@@ -7,7 +7,7 @@
 .include ../../build/netlist/decap.spice
 .include ../../spice/dco.spice
 
-.param ccode=0 fcode=255 ten=1n
+.param ccode=0 fcode=255 ten=1n toff=100n tend=13n
 
 * supply through 0.5 ohm, with the core decoupling
 Vsupply vsupply 0 dc {vdd}
@@ -15,14 +15,14 @@ Rsupply vsupply vdd 0.5
 Xdecap vdd 0 decap
 
 * enable edges through bench inverters, slow branch 150 ps late
-Vfast fastin 0 pulse({vdd} 0 {ten} 40p 40p 100n 200n)
-Vfastb fastbin 0 pulse(0 {vdd} {ten} 40p 40p 100n 200n)
-Vslow slowin 0 pulse({vdd} 0 {ten+150p} 40p 40p 100n 200n)
-Vslowb slowbin 0 pulse(0 {vdd} {ten+150p} 40p 40p 100n 200n)
-XPf en_fast fastin vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8
-XNf en_fast fastin 0 0 sg13_lv_nmos w=16u l=0.13u ng=4
-XPfb en_fast_b fastbin vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8
-XNfb en_fast_b fastbin 0 0 sg13_lv_nmos w=16u l=0.13u ng=4
+Vfast fastin 0 pulse({vdd} 0 {ten} 40p 40p {toff} 200n)
+Vfastb fastbin 0 pulse(0 {vdd} {ten} 40p 40p {toff} 200n)
+Vslow slowin 0 pulse({vdd} 0 {ten+150p} 40p 40p {toff} 200n)
+Vslowb slowbin 0 pulse(0 {vdd} {ten+150p} 40p 40p {toff} 200n)
+XPf en_fast fastin vdd vdd sg13_lv_pmos w=48u l=0.13u ng=12
+XNf en_fast fastin 0 0 sg13_lv_nmos w=24u l=0.13u ng=6
+XPfb en_fast_b fastbin vdd vdd sg13_lv_pmos w=48u l=0.13u ng=12
+XNfb en_fast_b fastbin 0 0 sg13_lv_nmos w=24u l=0.13u ng=6
 XPs en_slow slowin vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
 XNs en_slow slowin 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
 XPsb en_slow_b slowbin vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
@@ -57,7 +57,9 @@ Rf7 f7s f7 1k
 * reference current into iref
 Iref 0 iref 1u
 
-Xdco vdd 0 en_fast en_fast_b en_slow en_slow_b iref c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 f6 f7
+* supply of the dco alone, metered
+Vdco vdd vdd_dco 0
+Xdco vdd_dco 0 en_fast en_fast_b en_slow en_slow_b iref c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 f6 f7
 + ph1 ph2 ph3 dco
 
 * predriver on the phases, mask and enable held high, slice gates and window loaded
@@ -73,14 +75,17 @@ Cmask2 ph2 0 10f
 Cmask3 ph3 0 10f
 
 .options method=gear reltol=1e-4
-.tran 5p 15n 0 10p
-.save v(ph1) v(en_fast) v(vdd)
+.tran 5p {tend} 0 20p
+.save v(ph1) v(ph2) v(ph3) v(vdd) v(en_fast) i(vdco)
 
 .control
 set num_threads=1
-echo "dco_range: carrier is three times the ring rate, from ph1 rises 3 to 13"
+echo "dco_range: carrier is three times the ring rate, from ph1 rises 3 to 7"
 
-* band ends, then single steps at the top of band 0
+* band ends, with the lowest and highest carrier kept for the checks
+let fhigh = 0
+let flow = 0
+let failed = 0
 foreach c 0 1 2 3 4
   foreach f 0 255
     alterparam ccode=$c
@@ -89,18 +94,54 @@ foreach c 0 1 2 3 4
     run
     meas tran vsup find v(vdd) at=0.9n
     let vh = vsup/2
-    let t4 = -1
-    let t14 = -1
-    meas tran t4 when v(ph1)=$&vh rise=3
-    meas tran t14 when v(ph1)=$&vh rise=13
-    if t4 > 0 and t14 > t4
-      let carrier = 30/(t14-t4)/1e9
-      echo "carrier c=$c f=$f ghz=$&carrier"
+    let ten50 = -1
+    let t1 = -1
+    let t3 = -1
+    let t7 = -1
+    meas tran ten50 when v(en_fast)=$&vh rise=1
+    meas tran t1 when v(ph1)=$&vh rise=1
+    meas tran t3 when v(ph1)=$&vh rise=3
+    meas tran t7 when v(ph1)=$&vh rise=7
+    if t3 > 0 and t7 > t3
+      let carrier = 12/(t7-t3)/1e9
+      let latency = (t1 - ten50)*1e12
+      echo "carrier c=$c f=$f ghz=$&carrier first_ph1_ps=$&latency"
+      if $c = 0 and $f = 255
+        let fhigh = carrier
+      end
+      if $c = 4 and $f = 0
+        let flow = carrier
+      end
     else
       echo "carrier c=$c f=$f failed"
+      let failed = failed + 1
     end
     destroy all
   end
 end
+
+* required ends of the range
+echo "carrier_max_ghz = $&fhigh (c=0, f=255, at least 4.60 at the slow corners)"
+echo "carrier_min_ghz = $&flow (c=4, f=0, at most 3.40 at the fast corner)"
+echo "failed_cases = $&failed"
+
+* idle after a 4 ns burst, supply current over the last 10 ns
+alterparam ccode=2
+alterparam fcode=128
+alterparam toff=4n
+alterparam tend=30n
+reset
+run
+meas tran vsup find v(vdd) at=0.9n
+meas tran idle_ua avg i(vdco) from=20n to=30n
+meas tran burst_q integ i(vdco) from=1n to=5n
+let idle_ua = idle_ua*1e6
+let burst_pj = burst_q*vsup*1e12
+meas tran ph1_idle find v(ph1) at=29.5n
+meas tran ph2_idle find v(ph2) at=29.5n
+meas tran ph3_idle find v(ph3) at=29.5n
+echo "idle_supply_ua = $&idle_ua (dco supply pin alone, iref enters at its own pin)"
+echo "burst_energy_pj = $&burst_pj (dco supply pin, 4 ns burst at c=2 f=128)"
+echo "idle_phases_v = $&ph1_idle $&ph2_idle $&ph3_idle"
 .endc
 .end

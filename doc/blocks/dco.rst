@@ -1,0 +1,95 @@
+DCO
+===
+
+The DCO is a three-stage ring at one third of the carrier. Each stage is an inverter whose pull-down is starved by a current DAC tail and whose pull-up is fast and unstarved. The ring nodes therefore rise quickly and fall on a linear ramp. A half-scale twin of each stage sets the falling edge of its phase, so the phases keep a duty near 50% although the ring stages are asymmetric. The spice/dco.spice assembly joins three leaf cells: dco_ring, dco_caps and dco_dac.
+
+Ring
+----
+
+Stage k drives ring_k from ring_k+1, so the rising edges of ring1, ring2 and ring3 follow each other by a third of the ring period. The pull-up is two 24 um enable PMOS on en_fast_b above a 9 um input PMOS. The pull-down is a 4 um input NMOS and a 12 um enable NMOS on en_fast above the DAC tail. The PMOS enables are needed twice, because ring1 rests low while its input rests low, so its input device is on in idle.
+
+A ring node falls only until the next stage trips, and the trip is referenced to VDD by the next input PMOS. A node that ramps from VDD and is then pulled up again is high for about two thirds of the period at any buffer threshold. Buffering the ring nodes alone would give phases near 65% duty, and the predriver's slice windows would then fill most of each carrier cycle. The twins remove this.
+
+Twins and phases
+----------------
+
+Twin k is a copy of stage k at half size on the same input, with half-size capacitor units and its own DAC tail (tail4, shared by the three twins, whose ramps never overlap). Its node rises together with ring_k and ramps at twice the rate, so it reaches the trip level at half the period. A detector with a strong PMOS and a 0.2 um NMOS sees that trip, and a kicker then pulls the twin to VSS. The detector is cleared while the previous twin is high. The phase buffer is two gated inverters from the twin, so both phase edges come from sharp twin edges.
+
+Each ring node also has a 0.7 um kicker stack, gated by its follower and its input. It ends the ramp once the follower has risen. Without it the ring nodes swing only from about 0.5 V to VDD at the fast corner, and the twins misfire.
+
+In idle ring1, ring2, twin1 and twin2 are held low and ring3 and twin3 high by stacked 0.3 um presets on en_fast_b and en_fast. Every node also carries an unused preset stack of the other kind, with its gates tied off, so that the three stages see equal loads. ph1 and ph2 rest low and ph3 high, so the first phase edge after en_fast rises is a rise of ph1. Every buffer, detector and phase node has a stacked hold of the same form. en_slow and en_slow_b are not used, because the DAC has no enable of its own and its tails are cut by the ring's en_fast devices.
+
+DAC
+---
+
+iref flows into a 0.15 um x 4 um diode, decoupled by a 0.3 pF MIM capacitor. The bias is always present, so no node settles when en_fast rises, and iref is the only DC current in idle. Each of the four tails has a 6 um base unit and eight binary units at L = 0.5 um, each behind an NMOS switch on its f pin. The bit widths were set from a DC sweep so that the steps at codes 31, 63 and 127 stay within 1.3 LSB. At typical and 0.3 V on the tail, the base gives 177 uA and code 255 gives 996 uA, about 3.2 uA per LSB.
+
+Coarse bank
+-----------
+
+Each ring node has four 2.4 um x 2.4 um cap_cmim units (about 9 fF) behind 0.5 um NMOS switches, and each twin node four 1.7 um units behind 0.3 um switches. c0 to c3 switch one unit on every node at a time.
+
+Results
+-------
+
+All figures come from the schematic netlists of dco_ring, dco_caps and dco_dac with the predriver as load (mask and en_fast tied high, 0.2 pF on each slice gate, 0.3 pF on win, 10 fF on each phase for the mask generator), the core decap, and codes through 1 kohm.
+
+Carrier (3 times the ring rate) at the band ends, from bench/blocks/dco_range.sp, in GHz:
+
+=====  ==============  ==============  ===============  ==============
+c      typical         slow            fast             slow_cold
+=====  ==============  ==============  ===============  ==============
+0      5.03 to 7.35    3.54 to 4.79    7.02 to 10.67    3.37 to 4.74
+1      4.17 to 6.47    2.99 to 4.16    5.71 to 9.51     2.84 to 4.11
+2      3.52 to 5.75    2.57 to 3.66    4.65 to 8.53     2.45 to 3.61
+3      3.03 to 5.15    2.25 to 3.25    3.86 to 7.68     2.15 to 3.21
+4      2.66 to 4.66    2.00 to 2.92    3.28 to 6.98     1.92 to 2.88
+=====  ==============  ==============  ===============  ==============
+
+The lower value is f = 0 and the upper f = 255. C = 0 with f = 255 reaches 4.79 GHz at slow and 4.74 GHz at slow_cold (at least 4.60 required), and C = 4 with f = 0 gives 3.28 GHz at fast (at most 3.40). Adjacent bands overlap by 50% to 67% of a band at slow and by more at the other corners.
+
+Supply pushing at the code nearest 3993.6 MHz, with a 30 mV supply step during the burst, from bench/blocks/dco_pushing.sp:
+
+===========  ========  =============  ===============  ===========
+corner       code      carrier (GHz)  pushing (GHz/V)  LSB (MHz)
+===========  ========  =============  ===============  ===========
+typical      c4 f94    3.985          +5.97            11.6
+slow         c1 f168   3.992          +8.61            3.4
+fast         c4 f20    3.963          +3.84            65.6
+slow_cold    c1 f187   3.993          +10.49           1.2
+===========  ========  =============  ===============  ===========
+
+The LSB column is the carrier change from f to f + 1, measured over ten ring periods, so steps below about 5 MHz are at the resolution of the measurement.
+
+Other figures at the 3994 MHz codes, from a short deck with the same bench around the same netlists (7 ns, ring nodes saved):
+
+====================================  ========  ========  ========
+figure                                typical   slow      fast
+====================================  ========  ========  ========
+ph1 duty                              0.478     0.506     0.431
+ph2 and ph3 lag, parts of a period    0.333     0.334     0.333
+rising-edge share of the period       0.48      0.49      0.35
+en_fast to first ph1 rise (ps)        287       395       197
+====================================  ========  ========  ========
+
+The rising-edge share adds the three delays from an input crossing VDD/2 downward to the output crossing VDD/2 upward. The three stage delays agree within 0.2 ps at each corner. The first ph1 rise after en_fast takes 373 to 471 ps at the slow corner over all band ends in dco_range.sp.
+
+After a 4 ns burst at c = 2, f = 128, the DCO's own supply pin draws 0.033 uA at typical, averaged 15 to 25 ns after en_fast falls, and the phases rest at 0 V, 0 V and VDD at every corner run. The same burst takes 7.2 pJ at typical, 3.7 pJ at slow and 12.5 pJ at fast from the DCO pin. A 10 ns stretch of ring takes 10 to 19 s of one core in dco_range.sp (slow_cold and slow fastest, fast slowest).
+
+en_fast drives 110 um and en_fast_b 212 um of gate in dco_ring, so the EN buffers of the oneshot must be sized for about 0.15 pF and 0.3 pF.
+
+Open points
+-----------
+
+The pushing is positive at every corner, +3.8 to +10.5 GHz/V against a target of 1 GHz/V and about 2.7 GHz/V for the ripple row. The starved ramp ends at a trip that sits a fixed voltage below VDD, so it barely depends on the supply, while the unstarved rise, about half of each period, gets faster as VDD rises. A DAC current that rises with VDD would add to this, so the DAC holds a constant current. A 0.4 kohm rppd in each pull-up, tried once at typical, cut the relative pushing by only a sixth and cost 12% of the carrier. The fix needs a pull-up that is starved as well, or a tail current that falls with VDD.
+
+The first ph1 edge comes 287 ps after en_fast at typical and 395 ps at slow, against about 100 ps. About 130 ps at slow goes to the wide enable PMOS and the charge of the internal stack nodes, and the rest to the twin and two buffer stages.
+
+The LSB at the fast corner's 3994 MHz code is 66 MHz against 40 MHz, because that code sits near the bottom of band 4. A larger base unit with a larger capacitor unit would move it up the band.
+
+The DCO draws 7.2 pJ in a 4 ns burst at typical, about 3.6 pJ for a 2 ns burst, against the 2 pJ line for ring, DAC and capacitor switches.
+
+Block runs
+----------
+
+bench/blocks/dco_range.sp prints the carrier and the first ph1 delay at both ends of every band, the two required range figures, and the idle current and burst energy. bench/blocks/dco_pushing.sp searches the band at f = 128 and bisects f for 3993.6 MHz, steps the supply by 30 mV at 6 ns into the burst, and prints the pushing and the single LSB step. Both decks are run from a folder two levels below the repository root that holds hdr.spice from tools/corner_header.tcl and the kit's .spiceinit.
