@@ -49,3 +49,10 @@ Cpad rf 0 80f
 Rantenna rf 0 50
 
 Xdut vdd 0 data c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 f6 f7 mw0 mw1 iref out rf doorpulse
+
+* hold the enable latch and the ring phases at their idle levels for the operating point
+* The operating point of the whole transmitter does not converge from a free start, so the
+* latch state is anchored here. The transient releases these nodes at its first step.
+.ic v(xdut.en_fast)=0 v(xdut.en_fast_b)={vdd} v(xdut.en_slow)=0 v(xdut.en_slow_b)={vdd}
++ v(xdut.stop)=0 v(xdut.mask)=0 v(xdut.xoneshot.latch)=0 v(xdut.xoneshot.latch_b)={vdd}
++ v(xdut.ph1)=0 v(xdut.ph2)=0 v(xdut.ph3)={vdd}
