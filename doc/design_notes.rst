@@ -12,3 +12,34 @@ Shared control scripts
 ----------------------
 
 ngspice's ``source`` command, run inside a ``.control`` block, reads the file as a new circuit and replaces the one being simulated, so the spectrum script cannot be sourced between runs of a search. The shared scripts (bench/spectrum.ctl, bench/burst.ctl, bench/search.ctl) are therefore pasted into the decks by tools/benches.tcl at build time, and the decks in build/bench are never committed.
+
+Operating point of the whole transmitter
+----------------------------------------
+
+The operating point of the assembled transmitter failed to converge at almost every code (direct Newton, gmin stepping, source stepping and the transient operating point all failed), although each block converged alone. The enable latch is bistable and the ring, the mask generator and the driver add many nodes held only by leakage. Loosening reltol, abstol, gmin or rshunt did not help reliably. The fix is an ``.ic`` in bench/fixture.sp that holds the latch, the EN branches, STOP, MASK and the ring phases at their idle levels for the operating point only, which converged at every code tried.
+
+Predriver and driver
+--------------------
+
+The first predriver gave only 0.18 V of swing at the slow corner because both sides of every stage were stacked and the NAND drove a 72 um input. Only the side that is off in idle is now stacked, and a shared header and footer on MASK serve the three phases. Equal rise and fall delays on the slice gates cost about a third of the slow swing, so the NAND pull-up is made weaker and each gate falls late. Too much of that skew made adjacent slices overlap and doubled the driver energy, which a 4 um PMOS against a 4.5 um NMOS corrects. Wider cascodes with a smaller DC block lowered the swing, because the stack drops into triode at the bottom of the drain swing.
+
+Idle current read soon after a burst is high, because stack midpoints are kicked beyond the rails when the burst ends and relax slowly (225 nA in the predriver 40 ns after STOP, 50 nA after 200 ns).
+
+Oneshot and mask generator
+--------------------------
+
+Fully stacked gates were about four times too slow per stage at the slow corner, so only the network that is off in idle carries the second device, except on the DATA path, which can rest at either level. A pass-gate width select loaded the dynamic chain nodes, and charge sharing left them near mid-rail, so the select is decoded inside the kill stacks. The odd kill stage and the STOP stage missed their edges at the slow corner at a 1.6 GHz ring rate, which a shared clock device and arming STOP from the kill node itself correct. Mask generator presets on en_fast loaded it with 70 fF, so they moved to the slow branch. P and N devices that shared instance names collided, because ngspice names are case-insensitive.
+
+DCO
+---
+
+With only the falling edge starved, each ring node stays high for about two thirds of the period, so plain buffers give phases of 60 to 65% duty and the slice windows fill most of each carrier cycle. Each stage therefore has a half-scale twin that ramps twice as fast and sets the phase's falling edge, which gives 43 to 51% duty. Starving both edges with a PMOS mirror, and a pseudo-differential ring, gave 50% duty but reached only 2.3 to 3.9 GHz of carrier at the slow corner.
+
+The first DAC mirrored 1 uA in weak inversion and gave three to five times the intended current with strong DIBL. A strong-inversion reference with matched unit devices replaced it. Putting the wide enable PMOS next to the ring node hung its junction capacitance on the node and halved the frequency, so the input device sits next to the node. Without a kicker the ring nodes swung only from about 0.5 V to VDD at the fast corner.
+
+The pushing is +3.8 to +10.5 GHz/V of carrier, against a target of 1 GHz/V. The starved ramp ends at a trip point a fixed voltage below VDD, so its time barely depends on VDD, while the unstarved rise, about half of each period, speeds up with VDD. A DAC current that rises with VDD would add to this, so the DAC holds a constant current in this revision.
+
+Netlisting
+----------
+
+xschem wraps a .subckt line longer than about 120 characters, and the Makefile's sed restores only the first line, so a continuation stays commented out. The leaf cells keep short port lists to avoid it.
