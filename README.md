@@ -17,11 +17,26 @@ A three-stage current-starved ring runs at a third of the carrier. A capacitor b
 
 ## Results
 
-Every figure below is from the transistor-level schematic netlists simulated in ngspice 45 by `signoff run signoff/doorpulse.toml` at the corner named. No layout is drawn yet, so no figure comes from an extracted layout, and the real-number model is not written yet. Rows not met stand in signoff/pending with their reasons.
+Every figure below comes from the transistor-level schematic netlists (xschem cells with estimated wire capacitance and the kit's junction areas) simulated in ngspice 45 by `signoff run signoff/doorpulse.toml` in a clean clone of this revision. No layout is drawn yet, so no figure comes from an extracted layout, and the real-number model is not written yet. Rows not met stand in signoff/pending with their reasons, and `make test` prints every figure at every corner.
 
-| row | limit | typical | run |
-|---|---|---|---|
-| function_typical (pulses for three edges) | 3 | not run yet | function bench |
+| row | limit | typical | slow | slow_cold | fast |
+|---|---|---|---|---|---|
+| function (pulses for three edges) | 3 | 3 | 3 | 3 | 3 |
+| idle_power (uW) | at most 2 | 0.23 | | | |
+| average_power at 10 Mpulse/s (mW) | at most 0.3 | 0.284 (28.4 pJ a burst) | | | |
+| tuning_3494 error (MHz) | at most 50 | 8.6 | 1.4 | 0.6 | 540.6 |
+| bandwidth_3494 (MHz) | at least 500 | 641 | 588 | 584 | 634 |
+| swing_3494 (V) | at least 0.5 | 0.95 | 0.50 | 0.52 | 1.07 |
+| latency_3494 (ns) | at most 1.0 | 0.95 | 1.25 | 1.25 | 0.56 |
+| tuning_3994 error (MHz) | at most 50 | 4.6 | 0.4 | | 41.4 |
+| bandwidth_3994 (MHz) | at least 500 | 710 | 657 | | 634 |
+| swing_3994 (V) | at least 0.5 | 0.99 | 0.52 | | 1.07 |
+| latency_3994 (ns) | at most 1.0 | 0.85 | 1.24 | | 0.56 |
+| cascode stress vgd_max (V) | at most 1.65 | 1.26 | 1.13 | 1.14 | 1.43 |
+
+Empty cells were still running when this table was written; the CI log of `make test` has them. At the fast corner the lowest carrier that the coarse and fine codes reach lies above 3494 MHz, so tuning_3494 misses there. The latency rows miss at the slow corners, where MASK rises about 280 ps after en_fast. The idle bench also prints node_error_mv, 0.13 mV at typical. The plot below is `make run` at typical on the default codes (C = 2, F = 128), whose carrier is 5.07 GHz.
+
+![burst and spectrum at typical](doc/burst_typical.png)
 
 ## Setting up and running
 
