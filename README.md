@@ -34,7 +34,7 @@ Every figure below comes from the transistor-level schematic netlists (xschem ce
 | latency_3994 (ns) | at most 1.0 | 0.85 | 1.24 | | 0.56 |
 | cascode stress vgd_max (V) | at most 1.65 | 1.26 | 1.13 | 1.14 | 1.43 |
 
-Empty cells were still running when this table was written; the CI log of `make test` has them. At the fast corner the lowest carrier that the coarse and fine codes reach lies above 3494 MHz, so tuning_3494 misses there. The latency rows miss at the slow corners, where MASK rises about 280 ps after en_fast. The idle bench also prints node_error_mv, 0.13 mV at typical. The plot below is `make run` at typical on the default codes (C = 2, F = 128), whose carrier is 5.07 GHz.
+The chan4493 rows are 0.2 MHz, 783 MHz, 0.93 V and 0.83 ns at typical, with 0.485 V of swing at slow and a 104 MHz tuning error at fast. The ripple bench gives shifts of 169 MHz at typical, 248 at slow and 291 at slow_cold against 80. At the fast corner the lowest carrier that the coarse and fine codes reach lies above 3494 MHz, so tuning_3494 misses there. The latency rows miss at the slow corners, where MASK rises about 280 ps after en_fast. The idle bench also prints node_error_mv, 0.13 mV at typical. The plot below is `make run` at typical on the default codes (C = 2, F = 128), whose carrier is 5.07 GHz.
 
 ![burst and spectrum at typical](doc/burst_typical.png)
 
