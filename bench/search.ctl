@@ -1,7 +1,8 @@
 * code search for one carrier
 * Pasted into a bench deck by tools/benches.tcl. The deck sets the vector target
-* (Hz) first; the search leaves the best code's run as the current plot, with
-* code_c, code_f and the spectrum variables of that run.
+* (Hz) and the variable search_ring (a saved ring phase node) first; the search
+* leaves the best code's run as the current plot, with code_c, code_f and the
+* spectrum variables of that run.
 let best_code = -1
 let best_error = 1e12
 let coarse_error = 1e12
@@ -36,13 +37,40 @@ while step < 14
   if $spectrum_good = 1
     let peak = $spectrum_peak_hz
   end
-  let error = abs(peak - target)
-  echo search run $&step c $&ccode f $&fcode peak $&peak
 
-  * keep the best code seen
-  if error < best_error
-    let best_error = error
-    let best_code = 256 * ccode + fcode
+  * carrier from the second ring period, past the start
+  let ring_wave = v($search_ring)
+  let ring_level = (vecmax(ring_wave) + vecmin(ring_wave)) / 2
+  let ring_first = 0
+  let ring_second = 0
+  meas tran ring_first when ring_wave=ring_level rise=2
+  meas tran ring_second when ring_wave=ring_level rise=3
+  let ring_carrier = 0
+  if ring_second > ring_first
+    let ring_carrier = 3 / (ring_second - ring_first)
+  end
+
+  * steer by the ring where the spectrum window missed the carrier
+  let steer = peak
+  let usable = 1
+  if ring_carrier > 0
+    if abs(peak - ring_carrier) > 0.1 * ring_carrier
+      let steer = ring_carrier
+      let usable = 0
+    end
+  end
+  if peak = 0
+    let usable = 0
+  end
+  let error = abs(steer - target)
+  echo search run $&step c $&ccode f $&fcode peak $&peak ring $&ring_carrier
+
+  * keep the best code seen, on spectra that agree with the ring
+  if usable = 1
+    if error < best_error
+      let best_error = error
+      let best_code = 256 * ccode + fcode
+    end
   end
 
   * choose the band, then narrow F
@@ -52,10 +80,17 @@ while step < 14
       let coarse_code = ccode
     end
   else
-    if peak < target
+    if steer < target
       let fine_low = fcode
     else
       let fine_high = fcode
+    end
+  end
+
+  * keep a code for the last run if no spectrum was usable
+  if step = 12
+    if best_code < 0
+      let best_code = 256 * coarse_code + fcode
     end
   end
   let step = step + 1

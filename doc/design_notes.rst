@@ -43,3 +43,10 @@ Netlisting
 ----------
 
 xschem wraps a .subckt line longer than about 120 characters, and the Makefile's sed restores only the first line, so a continuation stays commented out. The leaf cells keep short port lists to avoid it.
+
+Code search at the fast corner
+------------------------------
+
+At the fast corner the ring at mid F puts the carrier between 5.9 and 9.5 GHz in every band, above the 2.5 to 6 GHz window of the spectrum script. The search then either saw no spectrum or took a sidelobe inside the window for the peak (4.73 GHz for a 9.55 GHz carrier at C = 0), chose band 2, and bisected F in a band that cannot reach 3494 MHz. chan3494 reported a 540.6 MHz error and chan4493 a 104.2 MHz error at fast in the sign-off run of the first cut, and chan3994 passed there with 41.4 MHz on such a sidelobe at C = 2.
+
+The search now also times one ring period on ph1 and steers by three times the ring rate whenever the spectral peak is missing or more than 10% away from it. Only runs whose spectrum agrees with the ring can become the best code, so the figures still come from the spectrum. The test case search_fast_band holds a tuning law with every band above the window at mid F. The previous search ends 2114.6 MHz from the target there, and the present one 12.4 MHz. After the change `signoff sim` at fast gave 0.6 MHz on chan3494 (C = 4, F = 9), 13.6 MHz on chan3994 (C = 4, F = 26) and 6.8 MHz on chan4493 (C = 4, F = 46), on the schematic.

@@ -7,11 +7,12 @@
 Vdata datas 0 pwl(0 0 0.5n 0 0.6n {vdd} 100.5n {vdd} 100.6n 0 200.5n 0 200.6n {vdd})
 
 .option method=gear reltol=1e-4
-.save v(rf) v(vdd) i(Vsupply)
+.save v(rf) v(vdd) i(Vsupply) v(xdut.ph1)
 
 .control
 set num_threads=1
 let target = 3993.6e6
+set search_ring = xdut.ph1
 *@ search
 
 * run two whole periods on the best code

@@ -7,11 +7,12 @@
 Vdata datas 0 pwl(0 0 0.5n 0 0.6n {vdd})
 
 .option method=gear reltol=1e-4
-.save v(rf)
+.save v(rf) v(xdut.ph1)
 
 .control
 set num_threads=1
 let target = 3993.6e6
+set search_ring = xdut.ph1
 let phase = 0
 let shift = 0
 let worst_shift = 0

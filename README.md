@@ -24,17 +24,17 @@ Every figure below comes from the transistor-level schematic netlists (xschem ce
 | function (pulses for three edges) | 3 | 3 | 3 | 3 | 3 |
 | idle_power (uW) | at most 2 | 0.23 | | | |
 | average_power at 10 Mpulse/s (mW) | at most 0.3 | 0.284 (28.4 pJ a burst) | | | |
-| tuning_3494 error (MHz) | at most 50 | 8.6 | 1.4 | 0.6 | 540.6 |
-| bandwidth_3494 (MHz) | at least 500 | 641 | 588 | 584 | 634 |
-| swing_3494 (V) | at least 0.5 | 0.95 | 0.50 | 0.52 | 1.07 |
-| latency_3494 (ns) | at most 1.0 | 0.95 | 1.25 | 1.25 | 0.56 |
-| tuning_3994 error (MHz) | at most 50 | 4.6 | 0.4 | | 41.4 |
-| bandwidth_3994 (MHz) | at least 500 | 710 | 657 | | 634 |
-| swing_3994 (V) | at least 0.5 | 0.99 | 0.52 | | 1.07 |
-| latency_3994 (ns) | at most 1.0 | 0.85 | 1.24 | | 0.56 |
+| tuning_3494 error (MHz) | at most 50 | 8.6 | 1.4 | 0.6 | 0.6 |
+| bandwidth_3494 (MHz) | at least 500 | 641 | 588 | 584 | 1049 |
+| swing_3494 (V) | at least 0.5 | 0.95 | 0.50 | 0.52 | 1.16 |
+| latency_3494 (ns) | at most 1.0 | 0.95 | 1.25 | 1.25 | 0.58 |
+| tuning_3994 error (MHz) | at most 50 | 4.6 | 0.4 | | 13.6 |
+| bandwidth_3994 (MHz) | at least 500 | 710 | 657 | | 958 |
+| swing_3994 (V) | at least 0.5 | 0.99 | 0.52 | | 1.34 |
+| latency_3994 (ns) | at most 1.0 | 0.85 | 1.24 | | 0.68 |
 | cascode stress vgd_max (V) | at most 1.65 | 1.26 | 1.13 | 1.14 | 1.43 |
 
-The chan4493 rows are 0.2 MHz, 783 MHz, 0.93 V and 0.83 ns at typical, with 0.485 V of swing at slow and a 104 MHz tuning error at fast. The ripple bench gives shifts of 169 MHz at typical, 248 at slow and 291 at slow_cold against 80. At the fast corner the lowest carrier that the coarse and fine codes reach lies above 3494 MHz, so tuning_3494 misses there. The latency rows miss at the slow corners, where MASK rises about 280 ps after en_fast. The idle bench also prints node_error_mv, 0.13 mV at typical. The plot below is `make run` at typical on the default codes (C = 2, F = 128), whose carrier is 5.07 GHz.
+The chan4493 rows are 0.2 MHz, 783 MHz, 0.93 V and 0.83 ns at typical, with 0.485 V of swing at slow, and 6.8 MHz, 930 MHz, 1.37 V and 0.58 ns at fast. The ripple bench gives shifts of 169 MHz at typical, 248 at slow, 291 at slow_cold and 105 at fast against 80. The fast-corner figures come from `signoff sim` runs of chan3494, chan3994, chan4493 and ripple after the code search learned to steer by the ring rate (doc/design_notes.rst, "Code search at the fast corner"). The first sign-off run had found no code for 3494 MHz there. The latency rows miss at the slow corners, where MASK rises about 280 ps after en_fast. The idle bench also prints node_error_mv, 0.13 mV at typical. The plot below is `make run` at typical on the default codes (C = 2, F = 128), whose carrier is 5.07 GHz.
 
 ![burst and spectrum at typical](doc/burst_typical.png)
 
