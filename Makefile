@@ -6,7 +6,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
 CORNER ?= typical
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist benches run test signoff clean driver-block block-oneshot block-mask_window mask-window dco-range dco-pushing
+.PHONY: all netlist benches run test signoff clean driver-block block-oneshot block-mask_window mask-window dco-range dco-pushing longest-burst
 
 all: netlist benches
 
@@ -79,6 +79,19 @@ block-oneshot block-mask_window: block-%: bench/blocks/%.sp
 # Window and STOP at the corners of the review
 mask-window:
 	for c in slow slow_cold typical; do $(MAKE) block-mask_window CORNER=$$c || exit 1; done
+
+# chan3494 at one corner with the longest burst (MW = 11)
+longest-burst: all
+	@mkdir -p build/longest-$(CORNER)
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/longest-$(CORNER)/
+	tclsh tools/corner_header.tcl $(CORNER) > build/longest-$(CORNER)/hdr.spice
+	{ head -n 1 build/bench/chan3494.sp; echo '.include hdr.spice'; \
+	  for netlist in $(CELLS); do echo ".include ../../$(NETDIR)/$$netlist.spice"; done; \
+	  tail -n +2 build/bench/chan3494.sp | sed 's/^set num_threads=1$$/set num_threads=1\nalterparam mwcode = 3/'; \
+	} > build/longest-$(CORNER)/chan3494_mw11.sp
+	cd build/longest-$(CORNER) && PDK=ihp-sg13g2 ngspice -b chan3494_mw11.sp > chan3494_mw11.log 2>&1
+	@! grep '^Error' build/longest-$(CORNER)/chan3494_mw11.log
+	@grep -E '^(best code|[a-z_0-9]+ = )' build/longest-$(CORNER)/chan3494_mw11.log
 
 clean:
 	rm -rf build spec

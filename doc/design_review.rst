@@ -21,7 +21,7 @@ The plan was reviewed before design work began. Each finding below has the case 
      - chan3494 at slow: 13 FO4 of gates plus a wait for the first ring cycle give about 1.7 ns to half amplitude
      - blocks latency rows
      - a fast EN branch raises MASK and the cascode window beside the ring start, and the TSPC chain only ends the burst
-     - latency rows of the chan benches, at every corner
+     - latency rows of the chan benches at every corner, which also print the times of en_fast, the first ph1 rise, win and MASK after the DATA edge (t_en_ns, t_ring_ns, t_win_ns, t_mask_ns)
    * - R3
      - fast corner, 3494 code: a cascode gated by MASK sees the ringing tank at its drain with its gate grounded, above 1.65 V
      - breaks the 1.65 V stress rule
@@ -51,7 +51,7 @@ The plan was reviewed before design work began. Each finding below has the case 
      - 12 carrier cycles at 3494 MHz give about 424 MHz of bandwidth
      - misses 500 MHz outside CI
      - MW selects 4.5 to 9 carrier cycles
-     - chan3494 with MW = 11 (pending)
+     - ``make longest-burst``, chan3494 at typical with MW = 11: 567 MHz on the schematic
    * - R9
      - a 4.000 GHz sine gated for 2 ns peaks at 3.9905 GHz, not 4.000 GHz, because of the negative-frequency image
      - the spectrum test's answer was wrong
