@@ -6,7 +6,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
 CORNER ?= typical
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist benches run test signoff clean driver-block block-oneshot block-mask_window mask-window dco-range dco-pushing longest-burst
+.PHONY: all netlist benches run test signoff clean driver-block block-oneshot block-mask_window mask-window dco-range dco-pushing longest-burst crossings
 
 all: netlist benches
 
@@ -92,6 +92,28 @@ longest-burst: all
 	cd build/longest-$(CORNER) && PDK=ihp-sg13g2 ngspice -b chan3494_mw11.sp > chan3494_mw11.log 2>&1
 	@! grep '^Error' build/longest-$(CORNER)/chan3494_mw11.log
 	@grep -E '^(best code|[a-z_0-9]+ = )' build/longest-$(CORNER)/chan3494_mw11.log
+
+# One whole-transmitter bench outside sign-off, at any corner of tools/corner_header.tcl
+whole-%: all
+	@mkdir -p build/whole-$*-$(CORNER)
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/whole-$*-$(CORNER)/
+	tclsh tools/corner_header.tcl $(CORNER) > build/whole-$*-$(CORNER)/hdr.spice
+	{ head -n 1 build/bench/$*.sp; echo '.include hdr.spice'; \
+	  for netlist in $(CELLS); do echo ".include ../../$(NETDIR)/$$netlist.spice"; done; \
+	  tail -n +2 build/bench/$*.sp; } > build/whole-$*-$(CORNER)/$*.sp
+	cd build/whole-$*-$(CORNER) && PDK=ihp-sg13g2 ngspice -b $*.sp > $*.log 2>&1
+	@! grep '^Error' build/whole-$*-$(CORNER)/$*.log
+	@grep -E '^[a-z_0-9]+ = ' build/whole-$*-$(CORNER)/$*.log
+
+# Shortest benches at the crossed corners
+CROSSINGS := ff_lv_hot ss_hv_cold tt_rwcs tt_rbcs
+crossings:
+	@for corner in $(CROSSINGS); do \
+	    for target in whole-function block-oneshot block-mask_window driver-block dco-range; do \
+	        echo "== $$target at $$corner"; \
+	        $(MAKE) --no-print-directory $$target CORNER=$$corner || echo "$$target at $$corner FAILED"; \
+	    done; \
+	done
 
 clean:
 	rm -rf build spec
