@@ -11,6 +11,6 @@ Xring en_fast en_fast_b ring1 ring2 ring3 twin1 twin2 twin3 tail1 tail2 tail3 ta
 Xcaps ring1 ring2 ring3 twin1 twin2 twin3 c0 c1 c2 c3 vss dco_caps
 
 * fine current DAC, three ring tails and one shared twin tail
-Xdac iref tail1 tail2 tail3 tail4 f0 f1 f2 f3 f4 f5 f6 f7 vss dco_dac
+Xdac iref tail1 tail2 tail3 tail4 f0 f1 f2 f3 f4 f5 f6 f7 vss vdd dco_dac
 
 .ends dco

@@ -19,16 +19,21 @@ C {ipin.sym} -400 -180 0 0 {name=p11 lab=f5}
 C {ipin.sym} -400 -160 0 0 {name=p12 lab=f6}
 C {ipin.sym} -400 -140 0 0 {name=p13 lab=f7}
 C {iopin.sym} -400 -120 0 0 {name=p14 lab=vss}
+C {iopin.sym} -400 -100 0 0 {name=p15 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 0 0 0 {name=Mref l=4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 -30 0 1 {name=l1 sig_type=std_logic lab=iref}
 C {lab_pin.sym} -180 30 0 1 {name=l2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -220 0 0 0 {name=l3 sig_type=std_logic lab=iref}
 C {lab_pin.sym} -180 0 0 1 {name=l4 sig_type=std_logic lab=vss}
 T {reference diode, 1 uA sets vbias in strong inversion} -140 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -200 300 0 0 {name=Cbias model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -200 300 0 0 {name=Cbias model=cap_cmim w=9.8u l=9.8u m=1 spiceprefix=X}
 C {lab_pin.sym} -200 270 0 0 {name=l5 sig_type=std_logic lab=iref}
 C {lab_pin.sym} -200 330 0 0 {name=l6 sig_type=std_logic lab=vss}
-T {holds the bias against tail kickback} -160 290 0 0 0.2 0.2 {}
+T {holds the bias against tail kickback, about 1 pF on the bias with Cpush and the tail gates} -160 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -200 450 0 0 {name=Cpush model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {lab_pin.sym} -200 420 0 0 {name=l281 sig_type=std_logic lab=iref}
+C {lab_pin.sym} -200 480 0 0 {name=l282 sig_type=std_logic lab=vdd}
+T {couples 0.15 of a supply change above 1 MHz onto the bias, so the tail current follows VDD within a burst} -160 440 0 0 0.2 0.2 {}
 C {capa.sym} -200 600 0 0 {name=Cwb m=1 value=10f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} -200 570 0 0 {name=l7 sig_type=std_logic lab=iref}
 C {lab_pin.sym} -200 630 0 0 {name=l8 sig_type=std_logic lab=vss}

@@ -72,9 +72,18 @@ Cmask1 ph1 0 10f
 Cmask2 ph2 0 10f
 Cmask3 ph3 0 10f
 
+* second DAC on its own supply, tails held at 0.4 V
+Vprobe vprobe 0 dc {vdd} ac 1
+Iprobe 0 piref 1u
+Vpt1 pt1 0 0.4
+Vpt2 pt2 0 0.4
+Vpt3 pt3 0 0.4
+Vpt4 pt4 0 0.4
+Xprobe piref pt1 pt2 pt3 pt4 f0 f1 f2 f3 f4 f5 f6 f7 0 vprobe dco_dac
+
 .options method=gear reltol=1e-4
 .tran 5p {tend} 0 20p
-.save v(ph1) v(vdd)
+.save v(ph1) v(vdd) v(vprobe) i(vpt1)
 
 .control
 set num_threads=1
@@ -194,5 +203,17 @@ while fstep <= flo + 1
   destroy all
   let fstep = fstep + 1
 end
+
+* compare the DAC tail current with a 100 MHz supply change at the code
+alterparam fcode=$&flo
+reset
+op
+let idc = -i(vpt1)
+let vs = v(vprobe)
+set idc_text = "$&idc"
+set vs_text = "$&vs"
+ac lin 1 100e6 100e6
+let tracking = abs(i(vpt1))/$idc_text*$vs_text
+echo "pushing_dac_ratio = $&tracking (tail current over supply, 100 MHz, f=$&flo, tail at 0.4 V)"
 .endc
 .end

@@ -22,7 +22,22 @@ In idle ring1, ring2, twin1 and twin2 are held low and ring3 and twin3 high by s
 DAC
 ---
 
-iref flows into a 0.15 um x 4 um diode, decoupled by a 0.3 pF MIM capacitor. The bias is always present, so no node settles when en_fast rises, and iref is the only DC current in idle. Each of the four tails has a 6 um base unit and eight binary units at L = 0.5 um, each behind an NMOS switch on its f pin. The bit widths were set from a DC sweep so that the steps at codes 31, 63 and 127 stay within 1.3 LSB. At typical and 0.3 V on the tail, the base gives 177 uA and code 255 gives 996 uA, about 3.2 uA per LSB.
+iref flows into a 0.15 um x 4 um diode. Each of the four tails has a 6 um base unit and eight binary units at L = 0.5 um, each behind an NMOS switch on its f pin. The bit widths were set from a DC sweep so that the steps at codes 31, 63 and 127 stay within 1.3 LSB. At typical and 0.3 V on the tail, the base gives 177 uA and code 255 gives 996 uA, about 3.2 uA per LSB.
+
+The bias node carries two MIM capacitors, Cbias (9.8 um x 9.8 um) to VSS and Cpush (10 um x 10 um) to VDD, besides the gates of the tails, about 1 pF in all. The diode sets the DC level with an estimated time constant of about 100 ns, so above about 1 MHz the bias follows VDD by the capacitive ratio, 0.15 at typical. The tail current then rises with VDD during a burst and under 100 MHz ripple, while iref still sets it between bursts. The ratio was chosen for d(ln I)/d(ln VDD) = 1 at typical. Cpush carries no DC current, so the DAC still draws nothing from VDD in idle, and the bias is always present, so no node settles when en_fast rises. For this the DAC has its own vdd pin, the last in its port list.
+
+The supply tracking at the 3994 MHz code, with the tails held at 0.4 V and 100 MHz on the supply, from bench/blocks/dco_pushing.sp:
+
+===========  =====================
+corner       d(ln I)/d(ln VDD)
+===========  =====================
+typical      1.02
+slow         0.57
+fast         1.38
+slow_cold    0.86
+===========  =====================
+
+The spread follows gm/I of the tail devices, which changes with temperature and process while the capacitive ratio does not. After a burst the bias relaxes back to its DC level through the diode, and the displacement current in Cpush shows at the DCO supply pin as a few tens of nA flowing back into the supply, decaying with the same time constant.
 
 Coarse bank
 -----------
@@ -32,32 +47,32 @@ Each ring node has four 2.4 um x 2.4 um cap_cmim units (about 9 fF) behind 0.5 u
 Results
 -------
 
-All figures come from the schematic netlists of dco_ring, dco_caps and dco_dac with the predriver as load (mask and en_fast tied high, 0.2 pF on each slice gate, 0.3 pF on win, 10 fF on each phase for the mask generator), the core decap, and codes through 1 kohm.
+All figures come from the schematic netlists of dco_ring, dco_caps and dco_dac with the predriver as load (mask and en_fast tied high, 0.2 pF on each slice gate, 0.3 pF on win, 10 fF on each phase for the mask generator), the core decap, and codes through 1 kohm. The slow, fast and slow_cold columns below were run with the supply-tracking DAC. The typical column of the range table and the table of other figures come from the same benches with the constant-current DAC, whose DC bias was the same.
 
 Carrier (3 times the ring rate) at the band ends, from bench/blocks/dco_range.sp, in GHz:
 
 =====  ==============  ==============  ===============  ==============
 c      typical         slow            fast             slow_cold
 =====  ==============  ==============  ===============  ==============
-0      5.03 to 7.35    3.54 to 4.79    7.02 to 10.67    3.37 to 4.74
-1      4.17 to 6.47    2.99 to 4.16    5.71 to 9.51     2.84 to 4.11
-2      3.52 to 5.75    2.57 to 3.66    4.65 to 8.53     2.45 to 3.61
+0      5.03 to 7.35    3.54 to 4.79    7.01 to 10.67    3.37 to 4.74
+1      4.17 to 6.47    2.99 to 4.16    5.70 to 9.51     2.84 to 4.11
+2      3.52 to 5.75    2.57 to 3.66    4.64 to 8.52     2.45 to 3.61
 3      3.03 to 5.15    2.25 to 3.25    3.86 to 7.68     2.15 to 3.21
-4      2.66 to 4.66    2.00 to 2.92    3.28 to 6.98     1.92 to 2.88
+4      2.66 to 4.66    2.00 to 2.92    3.28 to 6.98     1.91 to 2.88
 =====  ==============  ==============  ===============  ==============
 
 The lower value is f = 0 and the upper f = 255. C = 0 with f = 255 reaches 4.79 GHz at slow and 4.74 GHz at slow_cold (at least 4.60 required), and C = 4 with f = 0 gives 3.28 GHz at fast (at most 3.40). Adjacent bands overlap by 50% to 67% of a band at slow and by more at the other corners.
 
-Supply pushing at the code nearest 3993.6 MHz, with a 30 mV supply step during the burst, from bench/blocks/dco_pushing.sp:
+Supply pushing at the code nearest 3993.6 MHz, with a 30 mV supply step during the burst, from bench/blocks/dco_pushing.sp. The last column is the pushing of the previous revision, whose DAC held a constant current:
 
-===========  ========  =============  ===============  ===========
-corner       code      carrier (GHz)  pushing (GHz/V)  LSB (MHz)
-===========  ========  =============  ===============  ===========
-typical      c4 f94    3.985          +5.97            11.6
-slow         c1 f168   3.992          +8.61            3.4
-fast         c4 f20    3.963          +3.84            65.6
-slow_cold    c1 f187   3.993          +10.49           1.2
-===========  ========  =============  ===============  ===========
+===========  ========  =============  ===============  ===========  ==================
+corner       code      carrier (GHz)  pushing (GHz/V)  LSB (MHz)    constant current
+===========  ========  =============  ===============  ===========  ==================
+typical      c4 f94    3.984          +6.65            11.4         +5.97
+slow         c1 f168   3.992          +8.81            3.4          +8.61
+fast         c4 f20    3.961          +5.20            65.8         +3.84
+slow_cold    c1 f187   3.993          +10.79           1.3          +10.49
+===========  ========  =============  ===============  ===========  ==================
 
 The LSB column is the carrier change from f to f + 1, measured over ten ring periods, so steps below about 5 MHz are at the resolution of the measurement.
 
@@ -72,24 +87,26 @@ rising-edge share of the period       0.48      0.49      0.35
 en_fast to first ph1 rise (ps)        287       395       197
 ====================================  ========  ========  ========
 
-The rising-edge share adds the three delays from an input crossing VDD/2 downward to the output crossing VDD/2 upward. The three stage delays agree within 0.2 ps at each corner. The first ph1 rise after en_fast takes 373 to 471 ps at the slow corner over all band ends in dco_range.sp.
+The rising-edge share adds the three delays from an input crossing VDD/2 downward to the output crossing VDD/2 upward. The three stage delays agree within 0.2 ps at each corner. The first ph1 rise after en_fast takes 373 to 471 ps at slow, 368 to 469 ps at slow_cold and 163 to 201 ps at fast over all band ends in dco_range.sp.
 
-After a 4 ns burst at c = 2, f = 128, the DCO's own supply pin draws 0.033 uA at typical, averaged 15 to 25 ns after en_fast falls, and the phases rest at 0 V, 0 V and VDD at every corner run. The same burst takes 7.2 pJ at typical, 3.7 pJ at slow and 12.5 pJ at fast from the DCO pin. A 10 ns stretch of ring takes 10 to 19 s of one core in dco_range.sp (slow_cold and slow fastest, fast slowest).
+After a 4 ns burst at c = 2, f = 128, the DCO supply pin carries -0.015 uA at slow, -0.028 uA at slow_cold and +0.023 uA at fast, averaged 15 to 25 ns after en_fast falls. The negative values are the bias relaxing through Cpush. The phases rest at 0 V, 0 V and VDD at every corner run. The same burst takes 3.7 pJ at slow and slow_cold and 12.5 pJ at fast from the DCO pin (7.2 pJ at typical in the previous revision). A 10 ns stretch of ring takes 10 to 19 s of one core in dco_range.sp.
+
+In the whole transmitter on the schematic, the ripple bench gives a shift of 299 MHz at slow_cold (291 MHz with the constant-current DAC, at most 80 allowed). chan3994 at typical gives an error of 3.4 MHz, 711 MHz of bandwidth, 0.99 V peak-to-peak, t_half of 0.85 ns and spurs 20.4 dB down, and the idle bench at typical gives 0.23 uW.
 
 en_fast drives 110 um and en_fast_b 212 um of gate in dco_ring, so the EN buffers of the oneshot must be sized for about 0.15 pF and 0.3 pF.
 
 Open points
 -----------
 
-The pushing is positive at every corner, +3.8 to +10.5 GHz/V against a target of 1 GHz/V and about 2.7 GHz/V for the ripple row. The starved ramp ends at a trip that sits a fixed voltage below VDD, so it barely depends on the supply, while the unstarved rise, about half of each period, gets faster as VDD rises. A DAC current that rises with VDD would add to this, so the DAC holds a constant current. A 0.4 kohm rppd in each pull-up, tried once at typical, cut the relative pushing by only a sixth and cost 12% of the carrier. The fix needs a pull-up that is starved as well, or a tail current that falls with VDD.
+The pushing is positive at every corner, +5.2 to +10.8 GHz/V against a target of 1 GHz/V and about 2.7 GHz/V for the ripple row. Each ring node rises while its input falls on the starved ramp, so every edge is limited by the slope of the previous node and the unstarved share of the period stays near one half. The starved ramp ends at a trip that sits a fixed voltage below VDD, so its length does not grow with the supply, while the rising edges get faster as VDD rises. The supply-tracking DAC adds to this, as expected. Three changes of the ring were tried and are described in the design notes (DCO supply tracking). The last of them, a precharged ramp with a latch per stage, brought the pushing to +1.6 GHz/V at typical, but it took 4.4 pJ in the first 2 ns of a burst at a 2.8 GHz carrier, against 3.2 pJ for this ring at 4.0 GHz, and it was stopped before its range was run at the other corners. The ring is therefore unchanged.
 
 The first ph1 edge comes 287 ps after en_fast at typical and 395 ps at slow, against about 100 ps. About 130 ps at slow goes to the wide enable PMOS and the charge of the internal stack nodes, and the rest to the twin and two buffer stages.
 
-The LSB at the fast corner's 3994 MHz code is 66 MHz against 40 MHz, because that code sits near the bottom of band 4. A larger base unit with a larger capacitor unit would move it up the band.
+The LSB at the fast corner's 3994 MHz code is 66 MHz against 40 MHz, because that code sits near the bottom of band 4. A larger base unit with larger capacitor units would move it up the band, at the cost of more energy per burst.
 
 The DCO draws 7.2 pJ in a 4 ns burst at typical, about 3.6 pJ for a 2 ns burst, against the 2 pJ line for ring, DAC and capacitor switches.
 
 Block runs
 ----------
 
-bench/blocks/dco_range.sp prints the carrier and the first ph1 delay at both ends of every band, the two required range figures, and the idle current and burst energy. bench/blocks/dco_pushing.sp searches the band at f = 128 and bisects f for 3993.6 MHz, steps the supply by 30 mV at 6 ns into the burst, and prints the pushing and the single LSB step. Both decks are run from a folder two levels below the repository root that holds hdr.spice from tools/corner_header.tcl and the kit's .spiceinit.
+bench/blocks/dco_range.sp prints the carrier and the first ph1 delay at both ends of every band, the two required range figures, and the idle current and burst energy. bench/blocks/dco_pushing.sp searches the band at f = 128 and bisects f for 3993.6 MHz, steps the supply by 30 mV at 6 ns into the burst, and prints the pushing and the single LSB step. It then runs a second DAC on its own supply at the found code, with its tails held at 0.4 V, and prints its supply tracking as pushing_dac_ratio. Both decks are run from a folder two levels below the repository root that holds hdr.spice from tools/corner_header.tcl and the kit's .spiceinit. At some corners the band search misses the sixth ph1 rise in the lowest bands and logs a failed measure, and those bands are skipped.
