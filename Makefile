@@ -6,7 +6,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
 CORNER ?= typical
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist benches run test signoff clean driver-block block-oneshot block-mask_window mask-window dco-range dco-pushing longest-burst crossings
+.PHONY: all netlist benches run test signoff clean driver-block block-oneshot block-mask_window block-latency mask-window dco-range dco-pushing longest-burst crossings
 
 all: netlist benches
 
@@ -67,7 +67,8 @@ dco-range dco-pushing: dco-%: $(NETDIR)/dco_ring.spice $(NETDIR)/dco_caps.spice 
 BLOCKDIR := build/blocks
 block-oneshot: $(NETDIR)/oneshot.spice
 block-mask_window: $(NETDIR)/mask_generator.spice $(NETDIR)/predriver.spice
-block-oneshot block-mask_window: block-%: bench/blocks/%.sp
+block-latency: $(CELLS:%=$(NETDIR)/%.spice)
+block-oneshot block-mask_window block-latency: block-%: bench/blocks/%.sp
 	@mkdir -p $(BLOCKDIR)/$(CORNER)
 	tclsh tools/corner_header.tcl $(CORNER) > $(BLOCKDIR)/$(CORNER)/hdr.spice
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $< $(BLOCKDIR)/$(CORNER)/

@@ -63,3 +63,46 @@ Stronger kickers. The 0.7 um kicker stacks were widened to 2 um and 4 um, so tha
 Precharged ramp. Each ring node was precharged to VDD by a PMOS and discharged by its tail once the previous stage had tripped, with a detector near mid-rail, so that each step holds one starved ramp and one detector delay. The precharge ran from the trip of the next stage to the trip of the previous one, gated first by the previous detector and then by the previous twin. At typical, c = 0, f = 128, the ring stopped after one or two cycles, because the node being precharged reached only 0.3 to 0.97 V before its window closed. The window is one step long and bounded by two detector edges, and the detector, loaded by the wide precharge gates, rose over 150 to 250 ps.
 
 Precharged ramp with a latch per stage. A set-reset latch, set by the stage's detector and cleared by the next latch, held the next ramp, so that a node could be precharged as soon as its latch was set. The phases came from a NAND of the next latch and a twin, and the detector became three inverters. A precharge enable shared by the three stages first made an idle path, from the twin1 preset through the twin1 and ring2 precharge devices to the ring2 preset, with every device on, so each stage got its own enables. One tail shared by the three stages then halved the carrier, because the stage being precharged still drew half the tail current through its hold, so the hold was released by the stage's own latch. At typical, c = 0, f = 128, with a 1.3 um reference length, the ring ran at 2.78 GHz. ph1 duty was 0.47, the phases were 120 degrees apart and the first ph1 rise came 108 ps after en_fast. The pushing was +1.60 GHz/V with the tracking DAC and +0.59 GHz/V with a constant current. An inverter with 1 um and 0.4 um devices behind enables trips at 0.528 VDD at 1.08, 1.2 and 1.32 V. The detector chains and latches switched about 1 pJ per ring period besides the ring nodes. The DCO took 4.4 pJ in the first 2 ns, against 3.2 pJ for the existing ring at 3.98 GHz in the same window, an estimated 5 pJ for a 2 ns burst at 4 GHz. That is above the 3.6 pJ of the present ring, so the trial was stopped before its range was run at the corners, and the ring is unchanged in this revision.
+
+Latency path at the slow corner
+-------------------------------
+
+The first run of the whole transmitter at slow (bench/blocks/latency.sp, C = 2, F = 172) put en_fast at 264 ps, en_fast_b at 456 ps, MASK at 607 ps and win at 541 ps after the DATA edge, and half amplitude at 1254 ps. The oneshot had been sized for 80 fF and 40 fF of bench load, but in the transmitter en_fast carries about 0.33 pF and en_fast_b about 0.25 pF, and the ring starts on en_fast_b. The predriver's MASK input took 141 to 194 fF because MASK also drove the 240 um header through an inverter. The fast branch, the set network and the MASK driver were resized and the header moved onto the window buffer, which brought half amplitude to 985 ps at slow.
+
+An inverter of en_fast of its own for the header worked, but it added en_fast load for the same timing, so the header shares wn with the window pull-up.
+
+Widening the MASK NAND made its kill device the heaviest load on kill_b, and MASK fell 26 ps late against the ring at typical, which cost about 0.5 pJ in the coil. Moving the kill device next to mask_b restored the fall but delayed the MASK rise by about 70 ps at slow, because the stack node under it sits a threshold below VDD in idle. Placed between the two en_fast devices it gave 447 ps at slow_cold against 402 ps at slow. The kill device therefore stays at the foot, and a 2 x 2.5 um kill_b stage with a 16 um mask_b pull-up restores the kill-to-MASK delay. Returning kill_b to 2 x 1.5 um, to keep the load on kill as before, delayed the MASK fall by 84 ps at slow and left 0.32 carrier cycles from MASK to STOP on code 01 at slow_cold and 1.6 GHz.
+
+A 96 um window PMOS on the header rail raised win 16 ps sooner than the 48 um device, but it held the cascode gates higher during the burst. The burst amplitude rose by about 7% at typical and the coil energy by about 0.7 pJ. A 160 um header lowered the burst peak at slow by 5%, and two stacked NMOS followers on en_fast that pre-charge win gained 3 ps. None of these is kept.
+
+The larger latch_b slowed the reset. en_fast fell 550 ps after STOP at typical instead of 364 ps, the ring ran one more phase, and the DCO took 0.2 pJ more. A 16 um clear device, 8 um reset stacks, an 8 um en_fast pull-down and a 4 um latch pull-down cut the excess to 0.13 pJ.
+
+MASK and win still rise 10 to 14 ps after their 400 ps line at both slow corners. Each waits for the ramp of en_fast, about half of whose load is the ring's enables. A falling DATA edge reaches en_fast about 48 ps later than a rising one at slow, and the chan benches send only rising edges.
+
+With the faster kill path, STOP follows MASK by only 0.70 and 0.87 carrier cycles on MW codes 01 and 11 at slow_cold and a 1.6 GHz ring rate (make mask-window), against 1.43 and 1.47 before. At 1.3 GHz every code keeps at least 1.65 cycles. The 1.5 GHz ring rate of the 4493 MHz channel was not run.
+
+Driver swing at the slow corners
+--------------------------------
+
+The sizing runs below used one exploration deck (the bench of bench/blocks/driver.sp with the driver and the DC block written with parameters, several cases in one ngspice run), on the schematic netlists. It was not kept.
+
+Retuning the L match alone did not help. With the slice current fixed by the driver, DC blocks from 15 to 20 um square and 0 to 180 fF of MIM at out at the slow corner only moved gain between the codes. A higher network peak raised the 4493 code and lowered the 3494 code by about as much, and the best of them raised the weakest code by at most 2% against the 0.50 pF block. The network is close to its gain-bandwidth limit for a 2.5 nH coil of Q 10 across the three channels.
+
+Splitting the slice width unequally at equal gate area (120/88 um and 88/120 um) changed the swing at slow by under 2%, and 72 um or 128 um cascodes only moved the network peak. The slice current at slow follows the g edges, which take about as long as the slice window there.
+
+Joining the cascode sources of the three slices into one node raised the swing at slow by 9 to 19% at equal slice widths, because every current pulse then sees all three cascodes and the shared node is no longer charged and discharged around each window. The driver energy at typical rose by about 9%, so the slices were narrowed to 72 um (upper) and 104 um (lower), which keeps 16.0 pJ at typical.
+
+A higher drain load (DC block 16.5 to 17 um square with 40 to 80 fF of MIM at out) gave 2 to 4% more swing at slow on the 3994 and 4493 codes and 4% less driver energy at typical, but vgd_max at fast on the 3494 code rose to 1.72 to 1.83 V. The stack holds out near 0.2 V for most of each long window at fast, and out flies up when the window closes. It was left out.
+
+A second path for each window (a bottom device on each g net with top devices on both other phases) gave 15 to 22% more swing at slow for the same gate area, but about 10% less swing at slow for each pJ of driver energy at typical (0.63 V on the 3994 code for 19.9 pJ, against 0.56 V for 16.0 pJ with one path), so it was left out.
+
+An rsil resistor of 3 to 6 ohm between the cascode sources and the shared node lowered vgd_max at fast by about 0.1 V for each 3 ohm, but 5 ohm of rsil cost 8% of the swing at slow on the 3994 code and saved only 3.5% of the driver energy at typical. The rsil sheet is higher at the slow corner and lower at the fast one, the wrong way for this use. It was left out.
+
+With the 0.50 pF block, 33 fF of MIM at out raised the 3494 code by about 3% and lowered the 4493 code by about 2% at slow, and was left out. Extra capacitance from the drawn driver will act the same way.
+
+With the chosen driver the network peak at fast moved from 4.53 GHz to 4.78 GHz. With the code search of that time chan3994 at fast then ended 637 MHz from its channel, because every band at mid F gave either no spectrum or a sidelobe. The search now steers by the ring rate (Code search at the fast corner).
+
+Joining the front end and the driver
+------------------------------------
+
+The new oneshot, mask generator and predriver and the new driver were sized apart. Together they gave 0.496 V on chan3494 at slow (`signoff sim`, schematic), below both helpers' own figures, with half amplitude at 0.985 ns. The window PMOS was widened from 48 um to 56 um, which the predriver sizing runs had shown to add about 1.7% of swing at slow. The whole transmitter then gave 0.497 V, so the swing_3494 row still misses at slow, by 3 mV.

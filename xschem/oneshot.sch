@@ -14,13 +14,13 @@ C {opin.sym} -400 -280 0 0 {name=p6 lab=en_slow_b}
 C {iopin.sym} -400 -260 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -400 -240 0 0 {name=p8 lab=vss}
 T {inverted DATA, sets the latch on a falling edge} 0 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -360 0 0 {name=Mdata_b_pa l=0.13u w=36u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -360 0 0 {name=Mdata_b_pa l=0.13u w=56u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -390 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 -330 0 1 {name=l2 sig_type=std_logic lab=data_b_p}
 C {lab_pin.sym} -20 -360 0 0 {name=l3 sig_type=std_logic lab=data}
 C {lab_pin.sym} 20 -360 0 1 {name=l4 sig_type=std_logic lab=vdd}
 T {wide pull-up: the falling edge has one stage more} 60 -370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=Mdata_b_pb l=0.13u w=36u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=Mdata_b_pb l=0.13u w=56u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 1 {name=l5 sig_type=std_logic lab=data_b_p}
 C {lab_pin.sym} 20 -170 0 1 {name=l6 sig_type=std_logic lab=data_b}
 C {lab_pin.sym} -20 -200 0 0 {name=l7 sig_type=std_logic lab=data}
@@ -136,79 +136,79 @@ C {lab_pin.sym} 780 2040 0 0 {name=l79 sig_type=std_logic lab=late_b}
 C {lab_pin.sym} 820 2040 0 1 {name=l80 sig_type=std_logic lab=vss}
 T {second pull-down, off with the first} 860 2030 0 0 0.2 0.2 {}
 T {set network, one branch for each edge} 1600 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -360 0 0 {name=Mrise_a l=0.13u w=18u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -360 0 0 {name=Mrise_a l=0.13u w=52u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -390 0 1 {name=l81 sig_type=std_logic lab=latch_b}
 C {lab_pin.sym} 1620 -330 0 1 {name=l82 sig_type=std_logic lab=rise1}
 C {lab_pin.sym} 1580 -360 0 0 {name=l83 sig_type=std_logic lab=data}
 C {lab_pin.sym} 1620 -360 0 1 {name=l84 sig_type=std_logic lab=vss}
 T {four in series, wide for a fast set} 1660 -370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -200 0 0 {name=Mrise_b l=0.13u w=18u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -200 0 0 {name=Mrise_b l=0.13u w=52u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -230 0 1 {name=l85 sig_type=std_logic lab=rise1}
 C {lab_pin.sym} 1620 -170 0 1 {name=l86 sig_type=std_logic lab=rise2}
 C {lab_pin.sym} 1580 -200 0 0 {name=l87 sig_type=std_logic lab=data}
 C {lab_pin.sym} 1620 -200 0 1 {name=l88 sig_type=std_logic lab=vss}
 T {DATA twice: two off while DATA is low} 1660 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -40 0 0 {name=Mrise_c l=0.13u w=18u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -40 0 0 {name=Mrise_c l=0.13u w=52u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -70 0 1 {name=l89 sig_type=std_logic lab=rise2}
 C {lab_pin.sym} 1620 -10 0 1 {name=l90 sig_type=std_logic lab=rise3}
 C {lab_pin.sym} 1580 -40 0 0 {name=l91 sig_type=std_logic lab=late_b}
 C {lab_pin.sym} 1620 -40 0 1 {name=l92 sig_type=std_logic lab=vss}
 T {same width as the stack} 1660 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 120 0 0 {name=Mrise_d l=0.13u w=18u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 120 0 0 {name=Mrise_d l=0.13u w=52u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 90 0 1 {name=l93 sig_type=std_logic lab=rise3}
 C {lab_pin.sym} 1620 150 0 1 {name=l94 sig_type=std_logic lab=set_foot}
 C {lab_pin.sym} 1580 120 0 0 {name=l95 sig_type=std_logic lab=late_b}
 C {lab_pin.sym} 1620 120 0 1 {name=l96 sig_type=std_logic lab=vss}
 T {late_b twice: two off while DATA is high} 1660 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 280 0 0 {name=Mfall_a l=0.13u w=26u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 280 0 0 {name=Mfall_a l=0.13u w=68u ng=17 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 250 0 1 {name=l97 sig_type=std_logic lab=latch_b}
 C {lab_pin.sym} 1620 310 0 1 {name=l98 sig_type=std_logic lab=fall1}
 C {lab_pin.sym} 1580 280 0 0 {name=l99 sig_type=std_logic lab=data_b}
 C {lab_pin.sym} 1620 280 0 1 {name=l100 sig_type=std_logic lab=vss}
 T {wider: data_b arrives one stage late} 1660 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 440 0 0 {name=Mfall_b l=0.13u w=26u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 440 0 0 {name=Mfall_b l=0.13u w=68u ng=17 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 410 0 1 {name=l101 sig_type=std_logic lab=fall1}
 C {lab_pin.sym} 1620 470 0 1 {name=l102 sig_type=std_logic lab=fall2}
 C {lab_pin.sym} 1580 440 0 0 {name=l103 sig_type=std_logic lab=data_b}
 C {lab_pin.sym} 1620 440 0 1 {name=l104 sig_type=std_logic lab=vss}
 T {data_b twice: two off while DATA is high} 1660 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 600 0 0 {name=Mfall_c l=0.13u w=26u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 600 0 0 {name=Mfall_c l=0.13u w=68u ng=17 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 570 0 1 {name=l105 sig_type=std_logic lab=fall2}
 C {lab_pin.sym} 1620 630 0 1 {name=l106 sig_type=std_logic lab=fall3}
 C {lab_pin.sym} 1580 600 0 0 {name=l107 sig_type=std_logic lab=late}
 C {lab_pin.sym} 1620 600 0 1 {name=l108 sig_type=std_logic lab=vss}
 T {same width as the stack} 1660 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 760 0 0 {name=Mfall_d l=0.13u w=26u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 760 0 0 {name=Mfall_d l=0.13u w=68u ng=17 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 730 0 1 {name=l109 sig_type=std_logic lab=fall3}
 C {lab_pin.sym} 1620 790 0 1 {name=l110 sig_type=std_logic lab=set_foot}
 C {lab_pin.sym} 1580 760 0 0 {name=l111 sig_type=std_logic lab=late}
 C {lab_pin.sym} 1620 760 0 1 {name=l112 sig_type=std_logic lab=vss}
 T {late twice: two off while DATA is low} 1660 750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 920 0 0 {name=Mfoot l=0.13u w=28u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 920 0 0 {name=Mfoot l=0.13u w=72u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 890 0 1 {name=l113 sig_type=std_logic lab=set_foot}
 C {lab_pin.sym} 1620 950 0 1 {name=l114 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1580 920 0 0 {name=l115 sig_type=std_logic lab=reset_b}
 C {lab_pin.sym} 1620 920 0 1 {name=l116 sig_type=std_logic lab=vss}
 T {shared foot, cut by reset so reset wins} 1660 910 0 0 0.2 0.2 {}
 T {enable latch} 2400 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -360 0 0 {name=Mlatch_pa l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -360 0 0 {name=Mlatch_pa l=0.13u w=20u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 -390 0 1 {name=l117 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2420 -330 0 1 {name=l118 sig_type=std_logic lab=latch_p}
 C {lab_pin.sym} 2380 -360 0 0 {name=l119 sig_type=std_logic lab=latch_b}
 C {lab_pin.sym} 2420 -360 0 1 {name=l120 sig_type=std_logic lab=vdd}
-T {forward stage, drives en_fast_b and the slow branch} 2460 -370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -200 0 0 {name=Mlatch_pb l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {forward stage, drives the keeper and en_fast_b} 2460 -370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -200 0 0 {name=Mlatch_pb l=0.13u w=20u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 -230 0 1 {name=l121 sig_type=std_logic lab=latch_p}
 C {lab_pin.sym} 2420 -170 0 1 {name=l122 sig_type=std_logic lab=latch}
 C {lab_pin.sym} 2380 -200 0 0 {name=l123 sig_type=std_logic lab=latch_b}
 C {lab_pin.sym} 2420 -200 0 1 {name=l124 sig_type=std_logic lab=vdd}
 T {second pull-up, off with the first} 2460 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -40 0 0 {name=Mlatch_n l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -40 0 0 {name=Mlatch_n l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 -70 0 1 {name=l125 sig_type=std_logic lab=latch}
 C {lab_pin.sym} 2420 -10 0 1 {name=l126 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2380 -40 0 0 {name=l127 sig_type=std_logic lab=latch_b}
 C {lab_pin.sym} 2420 -40 0 1 {name=l128 sig_type=std_logic lab=vss}
-T {returns to idle, not timed} 2460 -50 0 0 0.2 0.2 {}
+T {returns to idle, en_fast_b must follow STOP} 2460 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 120 0 0 {name=Mlatch_b_p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 90 0 1 {name=l129 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2420 150 0 1 {name=l130 sig_type=std_logic lab=latch_b}
@@ -227,84 +227,66 @@ C {lab_pin.sym} 2420 470 0 1 {name=l138 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2380 440 0 0 {name=l139 sig_type=std_logic lab=latch}
 C {lab_pin.sym} 2420 440 0 1 {name=l140 sig_type=std_logic lab=vss}
 T {second pull-down, off with the first} 2460 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 600 0 0 {name=Mclear l=0.13u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 600 0 0 {name=Mclear l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 570 0 1 {name=l141 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2420 630 0 1 {name=l142 sig_type=std_logic lab=latch_b}
 C {lab_pin.sym} 2380 600 0 0 {name=l143 sig_type=std_logic lab=reset_b}
 C {lab_pin.sym} 2420 600 0 1 {name=l144 sig_type=std_logic lab=vdd}
-T {reset pull-up, beats the keeper} 2460 590 0 0 0.2 0.2 {}
+T {reset pull-up, sized for the latch_b load} 2460 590 0 0 0.2 0.2 {}
 T {fast EN branch} 3200 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -360 0 0 {name=Men_fast_pa l=0.13u w=22u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -360 0 0 {name=Men_fast_pa l=0.13u w=56u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3220 -390 0 1 {name=l145 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3220 -330 0 1 {name=l146 sig_type=std_logic lab=en_fast_p}
 C {lab_pin.sym} 3180 -360 0 0 {name=l147 sig_type=std_logic lab=latch_b}
 C {lab_pin.sym} 3220 -360 0 1 {name=l148 sig_type=std_logic lab=vdd}
-T {80 fF load, this rise sets the latency} 3260 -370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -200 0 0 {name=Men_fast_pb l=0.13u w=22u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {0.33 pF of ring, MASK and window inputs, sets the latency} 3260 -370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -200 0 0 {name=Men_fast_pb l=0.13u w=56u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3220 -230 0 1 {name=l149 sig_type=std_logic lab=en_fast_p}
 C {lab_pin.sym} 3220 -170 0 1 {name=l150 sig_type=std_logic lab=en_fast}
 C {lab_pin.sym} 3180 -200 0 0 {name=l151 sig_type=std_logic lab=latch_b}
 C {lab_pin.sym} 3220 -200 0 1 {name=l152 sig_type=std_logic lab=vdd}
 T {second pull-up, off with the first} 3260 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 -40 0 0 {name=Men_fast_n l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 -40 0 0 {name=Men_fast_n l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3220 -70 0 1 {name=l153 sig_type=std_logic lab=en_fast}
 C {lab_pin.sym} 3220 -10 0 1 {name=l154 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3180 -40 0 0 {name=l155 sig_type=std_logic lab=latch_b}
 C {lab_pin.sym} 3220 -40 0 1 {name=l156 sig_type=std_logic lab=vss}
-T {ends the burst, not timed} 3260 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3200 120 0 0 {name=Men_fast_b_p l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {ends the burst soon after STOP} 3260 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 120 0 0 {name=Men_fast_b_p l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3220 90 0 1 {name=l157 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3220 150 0 1 {name=l158 sig_type=std_logic lab=en_fast_b}
 C {lab_pin.sym} 3180 120 0 0 {name=l159 sig_type=std_logic lab=latch}
 C {lab_pin.sym} 3220 120 0 1 {name=l160 sig_type=std_logic lab=vdd}
 T {returns to idle} 3260 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 280 0 0 {name=Men_fast_b_na l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 280 0 0 {name=Men_fast_b_na l=0.13u w=36u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3220 250 0 1 {name=l161 sig_type=std_logic lab=en_fast_b}
 C {lab_pin.sym} 3220 310 0 1 {name=l162 sig_type=std_logic lab=en_fast_b_n}
 C {lab_pin.sym} 3180 280 0 0 {name=l163 sig_type=std_logic lab=latch}
 C {lab_pin.sym} 3220 280 0 1 {name=l164 sig_type=std_logic lab=vss}
-T {40 fF load} 3260 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 440 0 0 {name=Men_fast_b_nb l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.25 pF of ring enables, falls close behind en_fast} 3260 270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 440 0 0 {name=Men_fast_b_nb l=0.13u w=36u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3220 410 0 1 {name=l165 sig_type=std_logic lab=en_fast_b_n}
 C {lab_pin.sym} 3220 470 0 1 {name=l166 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3180 440 0 0 {name=l167 sig_type=std_logic lab=latch}
 C {lab_pin.sym} 3220 440 0 1 {name=l168 sig_type=std_logic lab=vss}
 T {second pull-down, off with the first} 3260 430 0 0 0.2 0.2 {}
-T {slow EN branch} 4000 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4000 -360 0 0 {name=Mslow_b_p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4020 -390 0 1 {name=l169 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 4020 -330 0 1 {name=l170 sig_type=std_logic lab=slow_b}
-C {lab_pin.sym} 3980 -360 0 0 {name=l171 sig_type=std_logic lab=latch}
-C {lab_pin.sym} 4020 -360 0 1 {name=l172 sig_type=std_logic lab=vdd}
-T {returns to idle} 4060 -370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4000 -200 0 0 {name=Mslow_b_na l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4020 -230 0 1 {name=l173 sig_type=std_logic lab=slow_b}
-C {lab_pin.sym} 4020 -170 0 1 {name=l174 sig_type=std_logic lab=slow_b_n}
-C {lab_pin.sym} 3980 -200 0 0 {name=l175 sig_type=std_logic lab=latch}
-C {lab_pin.sym} 4020 -200 0 1 {name=l176 sig_type=std_logic lab=vss}
-T {first stage of the slow branch} 4060 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4000 -40 0 0 {name=Mslow_b_nb l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4020 -70 0 1 {name=l177 sig_type=std_logic lab=slow_b_n}
-C {lab_pin.sym} 4020 -10 0 1 {name=l178 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3980 -40 0 0 {name=l179 sig_type=std_logic lab=latch}
-C {lab_pin.sym} 4020 -40 0 1 {name=l180 sig_type=std_logic lab=vss}
-T {second pull-down, off with the first} 4060 -50 0 0 0.2 0.2 {}
+T {slow EN branch, from en_fast_b} 4000 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4000 120 0 0 {name=Men_slow_pa l=0.13u w=10u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4020 90 0 1 {name=l181 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 4020 150 0 1 {name=l182 sig_type=std_logic lab=en_slow_p}
-C {lab_pin.sym} 3980 120 0 0 {name=l183 sig_type=std_logic lab=slow_b}
+C {lab_pin.sym} 3980 120 0 0 {name=l183 sig_type=std_logic lab=en_fast_b}
 C {lab_pin.sym} 4020 120 0 1 {name=l184 sig_type=std_logic lab=vdd}
-T {60 fF load} 4060 110 0 0 0.2 0.2 {}
+T {60 fF load, released after en_fast_b} 4060 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4000 280 0 0 {name=Men_slow_pb l=0.13u w=10u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4020 250 0 1 {name=l185 sig_type=std_logic lab=en_slow_p}
 C {lab_pin.sym} 4020 310 0 1 {name=l186 sig_type=std_logic lab=en_slow}
-C {lab_pin.sym} 3980 280 0 0 {name=l187 sig_type=std_logic lab=slow_b}
+C {lab_pin.sym} 3980 280 0 0 {name=l187 sig_type=std_logic lab=en_fast_b}
 C {lab_pin.sym} 4020 280 0 1 {name=l188 sig_type=std_logic lab=vdd}
 T {second pull-up, off with the first} 4060 270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4000 440 0 0 {name=Men_slow_n l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4020 410 0 1 {name=l189 sig_type=std_logic lab=en_slow}
 C {lab_pin.sym} 4020 470 0 1 {name=l190 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3980 440 0 0 {name=l191 sig_type=std_logic lab=slow_b}
+C {lab_pin.sym} 3980 440 0 0 {name=l191 sig_type=std_logic lab=en_fast_b}
 C {lab_pin.sym} 4020 440 0 1 {name=l192 sig_type=std_logic lab=vss}
 T {returns to idle} 4060 430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4000 600 0 0 {name=Men_slow_b_p l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -389,25 +371,25 @@ C {lab_pin.sym} 5620 -170 0 1 {name=l242 sig_type=std_logic lab=reset_b}
 C {lab_pin.sym} 5580 -200 0 0 {name=l243 sig_type=std_logic lab=expired}
 C {lab_pin.sym} 5620 -200 0 1 {name=l244 sig_type=std_logic lab=vdd}
 T {series pull-up} 5660 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5600 -40 0 0 {name=Mreset_na l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5600 -40 0 0 {name=Mreset_na l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5620 -70 0 1 {name=l245 sig_type=std_logic lab=reset_b}
 C {lab_pin.sym} 5620 -10 0 1 {name=l246 sig_type=std_logic lab=reset_s}
 C {lab_pin.sym} 5580 -40 0 0 {name=l247 sig_type=std_logic lab=stop}
 C {lab_pin.sym} 5620 -40 0 1 {name=l248 sig_type=std_logic lab=vss}
 T {drives the foot and the clear device} 5660 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5600 120 0 0 {name=Mreset_nb l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5600 120 0 0 {name=Mreset_nb l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5620 90 0 1 {name=l249 sig_type=std_logic lab=reset_s}
 C {lab_pin.sym} 5620 150 0 1 {name=l250 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 5580 120 0 0 {name=l251 sig_type=std_logic lab=stop}
 C {lab_pin.sym} 5620 120 0 1 {name=l252 sig_type=std_logic lab=vss}
 T {STOP twice: two off in idle} 5660 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5600 280 0 0 {name=Mreset_nc l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5600 280 0 0 {name=Mreset_nc l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5620 250 0 1 {name=l253 sig_type=std_logic lab=reset_b}
 C {lab_pin.sym} 5620 310 0 1 {name=l254 sig_type=std_logic lab=reset_e}
 C {lab_pin.sym} 5580 280 0 0 {name=l255 sig_type=std_logic lab=expired}
 C {lab_pin.sym} 5620 280 0 1 {name=l256 sig_type=std_logic lab=vss}
 T {drives the foot and the clear device} 5660 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5600 440 0 0 {name=Mreset_nd l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5600 440 0 0 {name=Mreset_nd l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5620 410 0 1 {name=l257 sig_type=std_logic lab=reset_e}
 C {lab_pin.sym} 5620 470 0 1 {name=l258 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 5580 440 0 0 {name=l259 sig_type=std_logic lab=expired}
@@ -438,10 +420,10 @@ C {capa.sym} 6400 240 0 0 {name=Clate m=1 value=3f footprint=1206 device="wire e
 C {lab_pin.sym} 6400 210 0 0 {name=l271 sig_type=std_logic lab=late}
 C {lab_pin.sym} 6400 270 0 0 {name=l272 sig_type=std_logic lab=vss}
 T {route to the set stack} 6440 230 0 0 0.2 0.2 {}
-C {capa.sym} 6400 360 0 0 {name=Clatch_b m=1 value=4f footprint=1206 device="wire estimate"}
+C {capa.sym} 6400 360 0 0 {name=Clatch_b m=1 value=6f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 6400 330 0 0 {name=l273 sig_type=std_logic lab=latch_b}
 C {lab_pin.sym} 6400 390 0 0 {name=l274 sig_type=std_logic lab=vss}
-T {latch to the en_fast driver} 6440 350 0 0 0.2 0.2 {}
+T {latch to the en_fast and latch drivers} 6440 350 0 0 0.2 0.2 {}
 C {capa.sym} 6400 480 0 0 {name=Clatch m=1 value=3f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 6400 450 0 0 {name=l275 sig_type=std_logic lab=latch}
 C {lab_pin.sym} 6400 510 0 0 {name=l276 sig_type=std_logic lab=vss}
@@ -454,10 +436,6 @@ C {capa.sym} 6400 720 0 0 {name=Cen_fast_b m=1 value=2f footprint=1206 device="w
 C {lab_pin.sym} 6400 690 0 0 {name=l279 sig_type=std_logic lab=en_fast_b}
 C {lab_pin.sym} 6400 750 0 0 {name=l280 sig_type=std_logic lab=vss}
 T {inside the cell} 6440 710 0 0 0.2 0.2 {}
-C {capa.sym} 6400 840 0 0 {name=Cslow_b m=1 value=1f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 6400 810 0 0 {name=l281 sig_type=std_logic lab=slow_b}
-C {lab_pin.sym} 6400 870 0 0 {name=l282 sig_type=std_logic lab=vss}
-T {local} 6440 830 0 0 0.2 0.2 {}
 C {capa.sym} 6400 960 0 0 {name=Cen_slow m=1 value=2f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 6400 930 0 0 {name=l283 sig_type=std_logic lab=en_slow}
 C {lab_pin.sym} 6400 990 0 0 {name=l284 sig_type=std_logic lab=vss}

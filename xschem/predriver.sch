@@ -16,31 +16,13 @@ C {opin.sym} -400 -240 0 0 {name=p8 lab=g3}
 C {opin.sym} -400 -220 0 0 {name=p9 lab=win}
 C {iopin.sym} -400 -200 0 0 {name=p10 lab=vdd}
 C {iopin.sym} -400 -180 0 0 {name=p11 lab=vss}
-T {mask inverter, shared header and footer} 0 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -360 0 0 {name=Mmp l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -390 0 1 {name=l1 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 -330 0 1 {name=l2 sig_type=std_logic lab=mask_b}
-C {lab_pin.sym} -20 -360 0 0 {name=l3 sig_type=std_logic lab=mask}
-C {lab_pin.sym} 20 -360 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {holds the header off in idle} 60 -370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=Mmna l=0.13u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -230 0 1 {name=l5 sig_type=std_logic lab=mask_b}
-C {lab_pin.sym} 20 -170 0 1 {name=l6 sig_type=std_logic lab=mm}
-C {lab_pin.sym} -20 -200 0 0 {name=l7 sig_type=std_logic lab=mask}
-C {lab_pin.sym} 20 -200 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {stacked pair, sized to open the 240 um header} 60 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -40 0 0 {name=Mmnb l=0.13u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -70 0 1 {name=l9 sig_type=std_logic lab=mm}
-C {lab_pin.sym} 20 -10 0 1 {name=l10 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -20 -40 0 0 {name=l11 sig_type=std_logic lab=mask}
-C {lab_pin.sym} 20 -40 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {second off device in idle} 60 -50 0 0 0.2 0.2 {}
+T {shared header and footer} 0 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 120 0 0 {name=Mhd l=0.13u w=240u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 90 0 1 {name=l13 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 150 0 1 {name=l14 sig_type=std_logic lab=vdg}
-C {lab_pin.sym} -20 120 0 0 {name=l15 sig_type=std_logic lab=mask_b}
+C {lab_pin.sym} -20 120 0 0 {name=l15 sig_type=std_logic lab=wn}
 C {lab_pin.sym} 20 120 0 1 {name=l16 sig_type=std_logic lab=vdd}
-T {shared by three g stages, its drop slows the g rise at slow} 60 110 0 0 0.2 0.2 {}
+T {on from EN to STOP, feeds three g stages and the window} 60 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 280 0 0 {name=Mfta l=0.13u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 250 0 1 {name=l17 sig_type=std_logic lab=vsn}
 C {lab_pin.sym} 20 310 0 1 {name=l18 sig_type=std_logic lab=vsm}
@@ -53,18 +35,10 @@ C {lab_pin.sym} 20 470 0 1 {name=l22 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 440 0 0 {name=l23 sig_type=std_logic lab=mask}
 C {lab_pin.sym} 20 440 0 1 {name=l24 sig_type=std_logic lab=vss}
 T {second footer device, off in idle} 60 430 0 0 0.2 0.2 {}
-C {capa.sym} 400 -280 0 0 {name=Cwmb m=1 value=10f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 400 -310 0 0 {name=l25 sig_type=std_logic lab=mask_b}
-C {lab_pin.sym} 400 -250 0 0 {name=l26 sig_type=std_logic lab=vss}
-T {header gate route} 440 -290 0 0 0.2 0.2 {}
-C {capa.sym} 400 -120 0 0 {name=Cwmm m=1 value=1f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 400 -150 0 0 {name=l27 sig_type=std_logic lab=mm}
-C {lab_pin.sym} 400 -90 0 0 {name=l28 sig_type=std_logic lab=vss}
-T {stack node} 440 -130 0 0 0.2 0.2 {}
 C {capa.sym} 400 40 0 0 {name=Cwvdg m=1 value=10f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 400 10 0 0 {name=l29 sig_type=std_logic lab=vdg}
 C {lab_pin.sym} 400 70 0 0 {name=l30 sig_type=std_logic lab=vss}
-T {header rail to three g stages} 440 30 0 0 0.2 0.2 {}
+T {header rail to three g stages and the window} 440 30 0 0 0.2 0.2 {}
 C {capa.sym} 400 200 0 0 {name=Cwvsn m=1 value=8f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 400 170 0 0 {name=l31 sig_type=std_logic lab=vsn}
 C {lab_pin.sym} 400 230 0 0 {name=l32 sig_type=std_logic lab=vss}
@@ -97,7 +71,7 @@ C {lab_pin.sym} 920 90 0 1 {name=l47 sig_type=std_logic lab=vdg}
 C {lab_pin.sym} 920 150 0 1 {name=l48 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 880 120 0 0 {name=l49 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 920 120 0 1 {name=l50 sig_type=std_logic lab=vdd}
-T {charges two 104 um lower gates} 960 110 0 0 0.2 0.2 {}
+T {charges a 72 um and a 104 um slice gate} 960 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 280 0 0 {name=Mgn1 l=0.13u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 250 0 1 {name=l51 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 920 310 0 1 {name=l52 sig_type=std_logic lab=vss}
@@ -136,7 +110,7 @@ C {lab_pin.sym} 1820 90 0 1 {name=l71 sig_type=std_logic lab=vdg}
 C {lab_pin.sym} 1820 150 0 1 {name=l72 sig_type=std_logic lab=g2}
 C {lab_pin.sym} 1780 120 0 0 {name=l73 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 1820 120 0 1 {name=l74 sig_type=std_logic lab=vdd}
-T {charges two 104 um lower gates} 1860 110 0 0 0.2 0.2 {}
+T {charges a 72 um and a 104 um slice gate} 1860 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 280 0 0 {name=Mgn2 l=0.13u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 250 0 1 {name=l75 sig_type=std_logic lab=g2}
 C {lab_pin.sym} 1820 310 0 1 {name=l76 sig_type=std_logic lab=vss}
@@ -175,7 +149,7 @@ C {lab_pin.sym} 2720 90 0 1 {name=l95 sig_type=std_logic lab=vdg}
 C {lab_pin.sym} 2720 150 0 1 {name=l96 sig_type=std_logic lab=g3}
 C {lab_pin.sym} 2680 120 0 0 {name=l97 sig_type=std_logic lab=n3}
 C {lab_pin.sym} 2720 120 0 1 {name=l98 sig_type=std_logic lab=vdd}
-T {charges two 104 um lower gates} 2760 110 0 0 0.2 0.2 {}
+T {charges a 72 um and a 104 um slice gate} 2760 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2700 280 0 0 {name=Mgn3 l=0.13u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2720 250 0 1 {name=l99 sig_type=std_logic lab=g3}
 C {lab_pin.sym} 2720 310 0 1 {name=l100 sig_type=std_logic lab=vss}
@@ -197,48 +171,38 @@ C {lab_pin.sym} 3620 -330 0 1 {name=l108 sig_type=std_logic lab=wn}
 C {lab_pin.sym} 3580 -360 0 0 {name=l109 sig_type=std_logic lab=en_fast}
 C {lab_pin.sym} 3620 -360 0 1 {name=l110 sig_type=std_logic lab=vdd}
 T {on in idle, only the fall of wn is timed} 3660 -370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -200 0 0 {name=Mwna l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -200 0 0 {name=Mwna l=0.13u w=40u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3620 -230 0 1 {name=l111 sig_type=std_logic lab=wn}
 C {lab_pin.sym} 3620 -170 0 1 {name=l112 sig_type=std_logic lab=wm}
 C {lab_pin.sym} 3580 -200 0 0 {name=l113 sig_type=std_logic lab=en_fast}
 C {lab_pin.sym} 3620 -200 0 1 {name=l114 sig_type=std_logic lab=vss}
-T {stacked pair, sets the en_fast load} 3660 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -40 0 0 {name=Mwnb l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {stacked pair, drives the header and window gates} 3660 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -40 0 0 {name=Mwnb l=0.13u w=40u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3620 -70 0 1 {name=l115 sig_type=std_logic lab=wm}
 C {lab_pin.sym} 3620 -10 0 1 {name=l116 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3580 -40 0 0 {name=l117 sig_type=std_logic lab=en_fast}
 C {lab_pin.sym} 3620 -40 0 1 {name=l118 sig_type=std_logic lab=vss}
 T {second off device in idle} 3660 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3600 120 0 0 {name=Mwqa l=0.13u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3620 90 0 1 {name=l119 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3620 150 0 1 {name=l120 sig_type=std_logic lab=wq}
-C {lab_pin.sym} 3580 120 0 0 {name=l121 sig_type=std_logic lab=wn}
-C {lab_pin.sym} 3620 120 0 1 {name=l122 sig_type=std_logic lab=vdd}
-T {stacked pull-up for three cascode gates} 3660 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3600 280 0 0 {name=Mwqb l=0.13u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3620 250 0 1 {name=l123 sig_type=std_logic lab=wq}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 280 0 0 {name=Mwqb l=0.13u w=56u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3620 250 0 1 {name=l123 sig_type=std_logic lab=vdg}
 C {lab_pin.sym} 3620 310 0 1 {name=l124 sig_type=std_logic lab=win}
 C {lab_pin.sym} 3580 280 0 0 {name=l125 sig_type=std_logic lab=wn}
 C {lab_pin.sym} 3620 280 0 1 {name=l126 sig_type=std_logic lab=vdd}
-T {second pull-up, off in idle} 3660 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3600 440 0 0 {name=Mwn l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {window pull-up on the header rail, 56 um for swing at slow, wider adds burst energy} 3660 270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 440 0 0 {name=Mwn l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3620 410 0 1 {name=l127 sig_type=std_logic lab=win}
 C {lab_pin.sym} 3620 470 0 1 {name=l128 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3580 440 0 0 {name=l129 sig_type=std_logic lab=wn}
 C {lab_pin.sym} 3620 440 0 1 {name=l130 sig_type=std_logic lab=vss}
 T {holds win low in idle, STOP edge untimed} 3660 430 0 0 0.2 0.2 {}
-C {capa.sym} 4100 -280 0 0 {name=Cwwn m=1 value=5f footprint=1206 device="wire estimate"}
+C {capa.sym} 4100 -280 0 0 {name=Cwwn m=1 value=10f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 4100 -310 0 0 {name=l131 sig_type=std_logic lab=wn}
 C {lab_pin.sym} 4100 -250 0 0 {name=l132 sig_type=std_logic lab=vss}
-T {first stage output} 4140 -290 0 0 0.2 0.2 {}
+T {route to the header and window gates} 4140 -290 0 0 0.2 0.2 {}
 C {capa.sym} 4100 -120 0 0 {name=Cwwm m=1 value=1f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 4100 -150 0 0 {name=l133 sig_type=std_logic lab=wm}
 C {lab_pin.sym} 4100 -90 0 0 {name=l134 sig_type=std_logic lab=vss}
 T {stack node} 4140 -130 0 0 0.2 0.2 {}
-C {capa.sym} 4100 40 0 0 {name=Cwwq m=1 value=2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 4100 10 0 0 {name=l135 sig_type=std_logic lab=wq}
-C {lab_pin.sym} 4100 70 0 0 {name=l136 sig_type=std_logic lab=vss}
-T {stack node} 4140 30 0 0 0.2 0.2 {}
 C {capa.sym} 4100 200 0 0 {name=Cwwin m=1 value=25f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 4100 170 0 0 {name=l137 sig_type=std_logic lab=win}
 C {lab_pin.sym} 4100 230 0 0 {name=l138 sig_type=std_logic lab=vss}

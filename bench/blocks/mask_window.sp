@@ -6,7 +6,7 @@
 
 .param rate=1.3e9 mwcode=2
 .param period={1/rate}
-.param start=2n lead=100p late=270p late_b=430p width=7n edge=20p
+.param start=2n lead=100p late=210p late_b=280p width=7n edge=20p
 .param first={start+lead}
 .param cycles={floor(width*rate+0.5)}
 
@@ -176,5 +176,8 @@ foreach n step0_b step2_b step4_b after_even after_odd
 end
 let node_error_mv = worst*1e3
 echo "mask_window: idle $&idle_uw uW, node_error $&node_error_mv mV"
+
+* mark the end for the make target, which prints from this line
+echo "mask_window results"
 .endc
 .end

@@ -53,24 +53,24 @@ XNo stop either 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
 * cell with STOP from the delay chain
 Xnormal data_normal stop_normal fast_normal fast_b_normal slow_normal slow_b_normal vdd_normal 0 oneshot
 Xnormal_stop fast_normal force stop_normal vbench stop_source
-Cnormal_fast fast_normal 0 80f
-Cnormal_fast_b fast_b_normal 0 40f
+Cnormal_fast fast_normal 0 330f
+Cnormal_fast_b fast_b_normal 0 250f
 Cnormal_slow slow_normal 0 60f
 Cnormal_slow_b slow_b_normal 0 60f
 
 * cell with STOP held low, cleared by its backstop
 Xbackstop data_backstop stop_backstop fast_backstop fast_b_backstop slow_backstop slow_b_backstop vdd_backstop 0 oneshot
 Rbackstop_stop stop_backstop 0 1k
-Cbackstop_fast fast_backstop 0 80f
-Cbackstop_fast_b fast_b_backstop 0 40f
+Cbackstop_fast fast_backstop 0 330f
+Cbackstop_fast_b fast_b_backstop 0 250f
 Cbackstop_slow slow_backstop 0 60f
 Cbackstop_slow_b slow_b_backstop 0 60f
 
 * cell started with every latch node opposite to its preset
 Xreversed data_reversed stop_reversed fast_reversed fast_b_reversed slow_reversed slow_b_reversed vdd_reversed 0 oneshot
 Xreversed_stop fast_reversed force stop_reversed vbench stop_source
-Creversed_fast fast_reversed 0 80f
-Creversed_fast_b fast_b_reversed 0 40f
+Creversed_fast fast_reversed 0 330f
+Creversed_fast_b fast_b_reversed 0 250f
 Creversed_slow slow_reversed 0 60f
 Creversed_slow_b slow_b_reversed 0 60f
 

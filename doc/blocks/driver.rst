@@ -6,21 +6,27 @@ The predriver gates each ring phase with MASK and drives the slice gates of the 
 Predriver
 ---------
 
-Each phase goes through two stages. The first is a NAND of the phase and MASK, whose MASK device is a shared footer of two stacked 24 um NMOS. Two are stacked because ph3 rests high, so the phase device of NAND 3 is on in idle. The second stage is an inverter whose pull-up runs through a shared 240 um PMOS header, gated by an internal inverse of MASK. Only one g net rises at a time, so one header serves all three stages. In idle MASK is low, every n node is held high by a 1 um PMOS on MASK, and every g net is low.
+Each phase goes through two stages. The first is a NAND of the phase and MASK, whose MASK device is a shared footer of two stacked 24 um NMOS. Two are stacked because ph3 rests high, so the phase device of NAND 3 is on in idle. The second stage is an inverter whose pull-up runs through a shared 240 um PMOS header. Only one g net rises at a time, so one header serves all three stages. In idle MASK is low, every n node is held high by a 1 um PMOS on MASK, and every g net is low.
+
+The header is gated by wn, the first stage of the window buffer, so it turns on with en_fast and stays on until STOP. MASK only opens the footer, and g3 rises two stages after MASK, 213 ps at slow in bench/blocks/latency.sp. A ring phase reaches its slice gate in 179 ps at slow and 175 ps at slow_cold. MASK presents about 73 fF at slow and 77 fF at typical.
 
 The phase devices of the NAND are 4 um PMOS and 4.5 um NMOS, which keeps the phase load near 15 fF. The pull-up is left weaker than the pull-down on purpose, so each g net rises early and falls late and stays high for a little more than half the ring period. At the slow corner the g edges take about as long as a slice window (111 ps on the 4493 code), and in the sizing runs equal rise and fall delays gave about a third less swing there. The cost is supply energy at typical and fast, where the edges are sharp and adjacent slices overlap.
 
-The window buffer is two inverters. The first has its NMOS stacked (2 x 16 um) and the second its PMOS stacked (2 x 64 um), so both idle paths hold two off devices. win rises with en_fast and falls at STOP, and only the rising edge is timed.
+The window buffer is two stages. Two stacked 40 um NMOS on en_fast pull wn down, and wn drives the header and a 48 um window PMOS whose source is the header rail, so the header and that PMOS are the two off devices of the window pull-up in idle. A 6 um NMOS holds win low and pulls it down at STOP, which is not timed. win rises 202 ps after en_fast at slow. A wider window PMOS holds the cascode gates higher during the burst and raises the drain current, so the device is kept near the stiffness of the former stacked pair.
 
 Driver
 ------
 
-Each slice is a 96 um thin-oxide cascode on win above two 104 um NMOS on g_k (upper) and g_k+1 (lower), all at L = 0.13 um with 4 um fingers. The lower device closes the slice, so the window starts on the device whose source sits at VSS. The cascode width sets most of the drain capacitance. Widening it beyond 96 um moved the network peak down without adding swing. The lower width sets the slice current at the slow corner and the gate energy everywhere. The driver carries estimated wire loads of 3 fF on each x and y node and 40 fF on out for the drain bus, coil feed and DC block bottom plate.
+Each slice is a 72 um NMOS on g_k (upper) above a 104 um NMOS on g_k+1 (lower), all at L = 0.13 um with 4 um fingers. The lower device opens the window as g_k+1 rises, and the upper device closes it as g_k falls. Each g net therefore carries 176 um of slice gate, against 208 um in the first cut. The lower width sets most of the slice current at the slow corner, so the upper device is the narrower one.
+
+Three 64 um thin-oxide cascodes on win sit between out and one shared node x, which joins the upper drains of all three slices. The slices conduct in turn, so every current pulse sees all 192 um of cascode, and x is not charged to win minus a threshold and discharged again around each window of a slice, as it was with one cascode for each slice. Against the first cut (three separate 96 um cascodes over 104 um slices) this gives 2% more swing on the 3494 code and 9 to 11% more on the 3994 and 4493 codes at slow, for the same driver energy at typical, with less capacitance at out and on win. In idle every path from out to vss still passes through the cascode and both slice devices, all off.
+
+The driver carries estimated wire loads of 9 fF on x, 3 fF on each y node and 40 fF on out for the drain bus, coil feed and DC block bottom plate.
 
 DC block and decap
 ------------------
 
-The DC block is one 18.3 um x 18.3 um cap_cmim (0.50 pF at typical), with its bottom plate on out. With about 0.18 pF at out besides the block, the coil and block peak near 4.4 GHz, which tilts the gain toward the 4493 code, whose slice windows are shortest. The block sits at the low end of its 0.5 to 2 pF range. The decap is four 45 um x 45 um cap_cmim (3 pF each, 12 pF in all) and holds no MOS capacitor.
+The DC block is one 18.3 um x 18.3 um cap_cmim (0.50 pF at typical), with its bottom plate on out. With about 0.15 pF at out besides the block, the coil and block peak near 4.6 GHz at typical and slow, which tilts the gain toward the 4493 code, whose slice windows are shortest. Added capacitance at out (from the layout, for example) moves the peak down. In a sizing sweep at slow, 33 fF more at out raised the 3494 code by about 3% and lowered the 4493 code by about 2%. The decap is four 45 um x 45 um cap_cmim (3 pF each, 12 pF in all) and holds no MOS capacitor.
 
 Interface loads
 ---------------
@@ -30,7 +36,7 @@ The loads are the charge each input draws over its edge, divided by VDD, so they
 ==========  ==========  ========  ==========
 input       slow (fF)   typ (fF)  fast (fF)
 ==========  ==========  ========  ==========
-ph1         13 to 15    15 to 17  16 to 18
+ph1         13 to 14    15 to 17  16 to 18
 en_fast     55          60        65
 mask        141         173       194
 ==========  ==========  ========  ==========
@@ -55,57 +61,73 @@ Results
 
 Every figure below comes from bench/blocks/driver.sp on the schematic (transistor-level) netlists in ngspice 45, at the corner named. Energies are per burst on the default burst length, and the spectral peak is that of the load voltage over the burst window.
 
-Typical (tt, 1.20 V, 27 C). The network peaks at 4.42 GHz with 71.7 ohm.
+Typical (tt, 1.20 V, 27 C). The network peaks at 4.66 GHz with 72.8 ohm.
 
 =========  =====  ========  ========  ===========  ==============  ==========  ===========  =============
 ring GHz   code   vpp (V)   vgd (V)   driver (pJ)  predriver (pJ)  droop (mV)  window (ps)  peak (GHz)
 =========  =====  ========  ========  ===========  ==============  ==========  ===========  =============
-1.165      3494   1.054     1.26      19.2         7.2             10.7        116          3.504
-1.331      3994   1.023     1.26      16.1         7.1             9.5         116          3.974
-1.498      4493   0.932     1.27      14.1         6.9             8.5         116          4.452
+1.165      3494   1.052     1.27      19.5         6.6             11.3        109          3.518
+1.331      3994   1.128     1.27      16.0         6.5             10.0        109          3.993
+1.498      4493   1.074     1.27      14.1         6.4             8.9         109          4.469
 =========  =====  ========  ========  ===========  ==============  ==========  ===========  =============
 
-Slow (ss, 1.08 V, 85 C). The network peaks at 4.33 GHz with 68.7 ohm.
-
-=========  =====  ========  ========  ===========  ==============  ==========  ===========  =============
-ring GHz   code   vpp (V)   vgd (V)   driver (pJ)  predriver (pJ)  droop (mV)  window (ps)  peak (GHz)
-=========  =====  ========  ========  ===========  ==============  ==========  ===========  =============
-1.165      3494   0.536     1.14      8.8          5.0             6.0         181          3.503
-1.331      3994   0.506     1.14      7.2          4.8             5.3         181          3.977
-1.498      4493   0.452     1.14      6.5          4.7             5.2         181          4.456
-=========  =====  ========  ========  ===========  ==============  ==========  ===========  =============
-
-Fast (ff, 1.32 V, -20 C). The network peaks at 4.53 GHz with 74.9 ohm.
+Slow (ss, 1.08 V, 85 C). The network peaks at 4.56 GHz with 69.9 ohm.
 
 =========  =====  ========  ========  ===========  ==============  ==========  ===========  =============
 ring GHz   code   vpp (V)   vgd (V)   driver (pJ)  predriver (pJ)  droop (mV)  window (ps)  peak (GHz)
 =========  =====  ========  ========  ===========  ==============  ==========  ===========  =============
-1.165      3494   1.603     1.58      29.3         9.5             14.9        80           3.500
-1.331      3994   1.538     1.42      25.2         9.5             13.9        80           3.973
-1.498      4493   1.453     1.46      23.1         9.4             12.9        80           4.446
+1.165      3494   0.545     1.16      9.1          4.6             6.2         169          3.518
+1.331      3994   0.562     1.16      7.7          4.5             5.6         169          4.000
+1.498      4493   0.495     1.16      6.9          4.4             5.4         169          4.489
 =========  =====  ========  ========  ===========  ==============  ==========  ===========  =============
 
-The largest vgd_max at fast comes during the burst on the 3494 code, at a crest of out, while win is lifted above VDD by the cascodes' gate-drain capacitance. It stays under 1.65 V by 70 mV. The -10 dB bandwidth of the burst is 640 to 960 MHz and the larger spectral line at a third or two thirds of the peak is 17 to 25 dB down at these three corners, with the weakest case at slow on the 4493 code.
+Slow and cold (ss, 1.08 V, -20 C). The network peaks at 4.57 GHz with 70.1 ohm.
 
-Idle power, taken about 50 to 100 ns after STOP, is 0.0004 uW for the driver and 0.147 uW for the predriver at typical. It falls slowly after a burst, because the stack midpoints (the header and footer rails and the window buffer's stack nodes) are kicked beyond the rails by their gates' coupling when the burst ends and then relax through subthreshold current. At typical the predriver drew 225 nA 40 ns after STOP, 94 nA after 100 ns and 50 nA after 200 ns, so a bench that reads idle power sooner after a burst reads more.
+=========  =====  ========  ========  ===========  ==============  ==========  ===========  =============
+ring GHz   code   vpp (V)   vgd (V)   driver (pJ)  predriver (pJ)  droop (mV)  window (ps)  peak (GHz)
+=========  =====  ========  ========  ===========  ==============  ==========  ===========  =============
+1.165      3494   0.585     1.17      9.0          4.6             6.5         168          3.523
+1.331      3994   0.599     1.17      7.4          4.5             5.7         168          4.003
+1.498      4493   0.542     1.17      6.6          4.4             5.5         168          4.491
+=========  =====  ========  ========  ===========  ==============  ==========  ===========  =============
 
-The corner crossings were run once with the same deck. vpp is listed for the 3494, 3994 and 4493 codes, energies for the 3994 code.
+Fast (ff, 1.32 V, -20 C). The network peaks at 4.78 GHz with 76.1 ohm.
 
-============================  =====================  =======  ===========  ==============  ==========  =============
-corner                        vpp (V)                vgd (V)  driver (pJ)  predriver (pJ)  droop (mV)  idle pre (uW)
-============================  =====================  =======  ===========  ==============  ==========  =============
-slow_cold (ss 1.08 V -20 C)   0.562 / 0.528 / 0.466  1.15     6.8          4.8             6.2         0.090
-ff_lv_hot (ff 1.08 V 85 C)    0.815 / 0.811 / 0.753  1.13     11.7         6.0             8.8         0.324
-ss_hv_cold (ss 1.32 V -20 C)  1.318 / 1.257 / 1.149  1.41     21.5         8.4             12.6        0.128
-tt_rwcs (tt, passives wcs)    1.064 / 1.018 / 0.924  1.27     16.3         7.1             10.5        0.147
-tt_rbcs (tt, passives bcs)    1.033 / 1.019 / 0.939  1.27     15.8         7.1             10.9        0.147
-============================  =====================  =======  ===========  ==============  ==========  =============
+=========  =====  ========  ========  ===========  ==============  ==========  ===========  =============
+ring GHz   code   vpp (V)   vgd (V)   driver (pJ)  predriver (pJ)  droop (mV)  window (ps)  peak (GHz)
+=========  =====  ========  ========  ===========  ==============  ==========  ===========  =============
+1.165      3494   1.534     1.62      29.2         8.7             15.4        75           3.512
+1.331      3994   1.645     1.49      24.1         8.7             14.1        75           3.991
+1.498      4493   1.597     1.42      21.7         8.6             12.9        75           4.467
+=========  =====  ========  ========  ===========  ==============  ==========  ===========  =============
+
+The largest vgd_max at fast comes during the burst on the 3494 code. At the fast corner the adjacent g nets overlap for most of each 143 ps window, so the stack holds out near 0.2 V, the coil current builds, and out rises to about 3 V when the window closes, while win is lifted above VDD by the cascodes' gate-drain capacitance. It stays under 1.65 V by 33 mV. The -10 dB bandwidth of the burst is 640 to 970 MHz, and the larger spectral line at a third or two thirds of the peak is 18 to 26 dB down at these four corners, with the weakest case at slow on the 4493 code.
+
+Idle power, taken about 50 to 100 ns after STOP, is under 0.001 uW for the driver at every corner (0.0003 uW at typical) and 0.147 uW for the predriver at typical. It falls slowly after a burst, because the stack midpoints (the header and footer rails and the window buffer's stack nodes) are kicked beyond the rails by their gates' coupling when the burst ends and then relax through subthreshold current. At typical the predriver drew 225 nA 40 ns after STOP, 94 nA after 100 ns and 50 nA after 200 ns, so a bench that reads idle power sooner after a burst reads more.
+
+The whole transmitter was run with this driver by ``signoff sim signoff/doorpulse.toml BENCH --corner CORNER`` on the schematics.
+
+==========  ==========  ========  ===========  ============  ==========
+bench       corner      vpp (V)   vgd (V)      t_half (ns)   bw10 (MHz)
+==========  ==========  ========  ===========  ============  ==========
+chan3494    slow        0.506     1.14         1.26          588
+chan4493    slow        0.513     1.14         1.22          641
+chan3494    slow_cold   0.536     1.15         1.26          587
+chan3994    fast        0.997     1.39         0.55          807
+==========  ==========  ========  ===========  ============  ==========
+
+The chan3994 run at fast missed its frequency by 637 MHz (330 to 1064 MHz over its five mismatch samples), so its row is not a figure for the 3994 code (see below).
+
+The prf bench at typical gives 27.9 pJ a burst (0.279 mW at 10 Mpulse/s) for the whole transmitter.
+
+The corner crossings (ff at 1.08 V and 85 C, ss at 1.32 V and -20 C, typical transistors with both passive corners) have not been run on this revision of the driver.
 
 Targets not met
 ---------------
 
-* The load swing at slow is 0.452 V on the 4493 code (0.466 V at slow_cold), under the 0.5 V limit, and 0.506 V on the 3994 code, short of the 0.6 V aim. The g edges at 1.08 V and 85 C take about as long as the 111 ps slice window, and the NAND cannot be made stronger within the 15 fF phase load.
-* At typical on the 3994 code the driver draws 16.1 pJ against its 12 pJ line and the predriver 7.1 pJ against its 4 pJ line. The 22 pJ sum leaves about 8 pJ of the specification's 30 pJ burst for the other blocks. The driver is sized for the slow corner, where the load swing is about half of typical, and by estimate the three g nets alone take about 4 pJ at 104 um.
-* The window follows en_fast in 181 ps at slow against 150 ps. In this bench it is still up before the first slice current, which at slow starts about 300 ps after en_fast.
+* The load swing at slow is 0.506 V on the 3494 code and 0.513 V on the 4493 code in the whole transmitter, above the specification's 0.5 V but short of the 0.53 V that leaves room for the extracted driver. The driver's supply energy at typical (16.0 pJ against 16.1 pJ) and vgd_max at fast on the 3494 code (1.62 V) both sit at their limits, so neither a wider slice nor a higher drain load fits. The slice current at slow is set by the g edges, which take about as long as the slice window there.
+* chan3994 at fast settles on a wrong code. At f = 128 every capacitor band puts the carrier above 5 GHz at fast, and the coarse step of the code search got no measurable spectrum from bands 2 to 4 (a -10 dB edge above 6 GHz), so it chose band 0 and ended 637 MHz from the channel. The network peak at fast moved from 4.53 GHz to 4.78 GHz with the narrower cascodes, which by an estimate of the network alone raises its gain from 5.5 to 6 GHz by about 8%. That may be why the coarse step now fails, but the search has not been rerun with the old network to confirm it. About 45 fF of MIM at out would put the peak back near 4.53 GHz, at about 2 to 3% of the slow swing on the 4493 code. This has not been run.
+* At typical on the 3994 code the driver draws 16.0 pJ against its 12 pJ line and the predriver 6.5 pJ against its 4 pJ line. The driver is sized for the slow corner, where the load swing is about half of typical.
+* The window follows en_fast in 169 ps at slow against 150 ps. In this bench it is still up before the first slice current, which at slow starts about 300 ps after en_fast.
 * The phase load is 15 to 17 fF at typical, slightly over 15 fF.
 * At slow the first slice pulse (g3 with g1) is weak. ph3 rests high, so g3 rises on MASK alone, and the path through the footer and the header does not bring g3 fully high before ph3 falls a sixth of a ring period after the first ring edge. g3 reaches about 0.5 V, so the burst at slow starts about one carrier cycle late unless MASK arrives earlier than 100 ps before the first ring edge.

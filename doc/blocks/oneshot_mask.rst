@@ -29,35 +29,52 @@ share a foot device on ``reset_b``, so an edge that arrives while STOP or the
 backstop is asserted cannot set the latch, and the ``clear`` PMOS pulls
 ``latch_b`` high against a weak keeper.
 
-``en_fast`` is one stage after ``latch_b``. ``en_fast_b``, ``en_slow`` and
-``en_slow_b`` hang off the forward node ``latch``, so their loads stay off the
-fast path. The backstop is an rppd resistor from ``en_slow`` into a cap_cmim on
-``timer``, emptied by an NMOS while ``en_slow_b`` is high, so it draws nothing in
-idle. A stacked inverter on ``timer`` raises ``expired``, which joins STOP in the
-reset NOR.
+The fast branch drives the whole transmitter, not a local load. ``en_fast``
+carries about 0.33 pF (the ring enables, the MASK NAND and the window buffer)
+and ``en_fast_b`` about 0.25 pF of ring enables. ``en_fast`` is one stage after
+``latch_b`` (a 2 x 56 um PMOS stack). ``en_fast_b`` is two stages after it,
+through the forward node ``latch`` and a 2 x 36 um NMOS stack, and falls about
+100 ps after ``en_fast`` at the slow corner. The ring starts on ``en_fast_b``,
+because ring1's pull-up enables and preset sit on it. The set network (52 um
+devices on the rising branch, 68 um on the falling branch, a 72 um foot) is wide
+because ``latch_b`` is the one node that every path starts from. The gates of
+the set network are driven from the DATA pin, so its width costs no supply
+energy. By estimate from the gate widths, DATA presents about 0.27 pF.
 
-The falling DATA edge has one stage more than the rising edge (``data_b``). For
-that reason the PMOS pair of ``data_b`` is 36 um and the DATA pin presents about
-150 fF.
+``en_slow`` is one stage after ``en_fast_b`` and ``en_slow_b`` one stage after
+``en_slow``, so neither loads the fast path. The backstop is an rppd resistor
+from ``en_slow`` into a cap_cmim on ``timer``, emptied by an NMOS while
+``en_slow_b`` is high, so it draws nothing in idle. A stacked inverter on
+``timer`` raises ``expired``, which joins STOP in the reset NOR.
+
+The reset path is sized for the heavy ``latch_b`` node (16 um ``clear``, 8 um
+reset stacks, 8 um ``en_fast`` pull-down, 4 um ``latch`` pull-down). With the
+earlier 12 um and 6 um devices, ``en_fast`` fell 550 ps after STOP at typical
+and the ring ran one more phase after the burst.
 
 Results from ``bench/blocks/oneshot.sp``. DATA has 100 ps edges through 100 ohm,
-the outputs are loaded with 80, 40, 60 and 60 fF, and STOP comes from a chain of
-slow inverters. Delays are from the 50% point of DATA at the pin.
+the outputs are loaded with 330, 250, 60 and 60 fF, and STOP comes from a chain
+of slow inverters. Delays are from the 50% point of DATA at the pin. The
+slow_cold column was not run with these sizes.
 
-==================================  =======  =========  =======  =======
-figure                              slow     slow_cold  typical  fast
-==================================  =======  =========  =======  =======
-DATA rise to en_fast, ps            221      220        149      109
-DATA fall to en_fast, ps            253      250        173      124
-DATA rise to en_fast_b fall, ps     344      346        229      164
-DATA rise to en_slow, ps            485      486        319      225
-DATA rise to en_slow_b fall, ps     651      655        421      292
-EN pulse with the bench STOP, ns    2.96     2.48       1.97     1.40
-edge while STOP is high dropped     yes      yes        yes      yes
-backstop, STOP held low, ns         10.0     10.5       7.7      6.1
-idle supply power, uW               0.061    0.044      0.065    0.087
-node_error, mV                      0.32     0.22       0.20     0.13
-==================================  =======  =========  =======  =======
+==================================  =======  =======  =======
+figure                              slow     typical  fast
+==================================  =======  =======  =======
+DATA rise to en_fast, ps            236      160      115
+DATA fall to en_fast, ps            284      194      138
+DATA rise to en_fast_b fall, ps     318      214      153
+DATA rise to en_slow, ps            474      313      219
+DATA rise to en_slow_b fall, ps     634      412      284
+EN pulse with the bench STOP, ns    3.18     2.11     1.50
+edge while STOP is high dropped     yes      yes      yes
+backstop, STOP held low, ns         10.3     7.9      6.2
+idle supply power, uW               0.124    0.135    0.182
+node_error, mV                      0.80     0.51     0.32
+==================================  =======  =======  =======
+
+Inside the whole transmitter the real loads are a little lighter than the bench
+capacitors. ``bench/blocks/latency.sp`` gives 210 ps from a rising DATA edge to
+``en_fast`` at slow and 209 ps at slow_cold.
 
 Mask generator
 --------------
@@ -75,54 +92,91 @@ of the last wanted slice window. This absorbs part of the four-stage latency fro
 after the same nodes, through a two-device stack because that window is short.
 The width decode is a set of static NAND gates on ``en_slow`` and the MW pins.
 
-MASK rises from ``en_fast`` through a NAND and a stacked driver. STOP fires two
-thirds of a ring period after the kill edge, on ph3 for even widths and on ph2
-for odd widths, and leaves through two buffers.
+MASK rises from ``en_fast`` through a NAND and a stacked driver. The NAND has
+two 18 um devices on ``en_fast`` above a 14 um device on ``kill_b``. The kill
+device stays at the foot. Placed next to ``mask_b`` it delayed the MASK rise by
+about 70 ps at slow, and placed between the two ``en_fast`` devices it delayed
+it by 33 ps at slow_cold. The ``kill_b`` inverter (2 x 2.5 um) and the 16 um pull-up
+on ``mask_b`` keep the kill-to-MASK delay within a few ps of the previous
+sizing at slow and typical, so the burst ends on the same ring edge there. The MASK driver is a 2 x 20 um PMOS stack over a 16 um NMOS and
+drives the predriver's footer, about 75 fF. STOP fires two thirds of a ring
+period after the kill edge, on ph3 for even widths and on ph2 for odd widths,
+and leaves through two buffers.
 
 Results from ``bench/blocks/mask_window.sp``. The phases come from pulse sources
 through transistor gates that rest at ph1 low, ph2 low and ph3 high, with the
 first ph1 rise 100 ps after ``en_fast``. ``en_slow`` and ``en_slow_b`` follow at
-270 ps and 430 ps, as the oneshot gives at slow. MASK drives the predriver, and
+210 ps and 280 ps, as the oneshot gives at slow. MASK drives the predriver, and
 STOP drives 30 fF. Each cell gives the window from MASK rise to MASK fall in ring
-half-periods, then the STOP delay after MASK falls in carrier cycles.
+half-periods, then the STOP delay after MASK falls in carrier cycles. The fast
+corner was not run with these sizes.
 
 ===========  ========  ===========  ===========  ===========  ===========
 corner       ring GHz  MW 00        MW 01        MW 10        MW 11
 ===========  ========  ===========  ===========  ===========  ===========
-slow         1.0       2.93 / 2.17  3.70 / 1.79  4.91 / 2.19  5.67 / 1.84
-slow         1.3       3.26 / 1.97  3.90 / 1.71  5.23 / 2.02  5.86 / 1.78
-slow         1.6       3.73 / 1.51  4.14 / 1.57  5.71 / 1.55  6.07 / 1.69
-slow_cold    1.0       2.93 / 2.17  3.72 / 1.74  4.95 / 2.13  5.72 / 1.76
-slow_cold    1.3       3.28 / 1.94  3.94 / 1.65  5.32 / 1.89  5.93 / 1.66
-slow_cold    1.6       3.80 / 1.40  4.23 / 1.43  5.95 / 1.19  6.21 / 1.47
-typical      1.0       2.74 / 2.14  3.56 / 1.80  4.73 / 2.16  5.55 / 1.81
-typical      1.3       2.88 / 2.16  3.69 / 1.79  4.87 / 2.17  5.67 / 1.81
-typical      1.6       3.06 / 2.12  3.83 / 1.74  5.04 / 2.15  5.81 / 1.78
-fast         1.0       2.66 / 2.06  3.47 / 1.79  4.65 / 2.07  5.48 / 1.79
-fast         1.3       2.76 / 2.09  3.58 / 1.78  4.75 / 2.10  5.58 / 1.78
-fast         1.6       2.87 / 2.10  3.69 / 1.77  4.86 / 2.12  5.68 / 1.77
+slow         1.0       3.01 / 2.23  3.80 / 1.82  4.98 / 2.26  5.76 / 1.87
+slow         1.3       3.36 / 2.05  4.03 / 1.73  5.33 / 2.08  5.98 / 1.81
+slow         1.6       3.93 / 1.49  4.47 / 1.36  5.92 / 1.51  6.31 / 1.60
+slow_cold    1.0       2.98 / 2.22  3.81 / 1.76  5.01 / 2.18  5.80 / 1.78
+slow_cold    1.3       3.34 / 2.02  4.05 / 1.65  5.40 / 1.94  6.04 / 1.67
+slow_cold    1.6       4.00 / 1.33  4.86 / 0.70  6.18 / 1.07  6.75 / 0.87
+typical      1.0       2.81 / 2.18  3.63 / 1.84  4.79 / 2.20  5.62 / 1.85
+typical      1.3       2.97 / 2.21  3.79 / 1.82  4.96 / 2.23  5.77 / 1.85
+typical      1.6       3.17 / 2.19  3.97 / 1.77  5.16 / 2.21  5.94 / 1.82
 ===========  ========  ===========  ===========  ===========  ===========
 
-Every code counts its half-periods at every corner and rate. MASK rises once per
-burst in every run. The window in half-periods grows with the ring rate at the
-slow corners because the kill-to-MASK latency is fixed in time. At slow and
-1.6 GHz, MASK falls about 300 to 380 ps after the end of the last wanted window,
-so up to one more slice window passes.
+MASK rises once per burst in every run. The window in half-periods grows with
+the ring rate at the slow corners because the kill-to-MASK latency is fixed in
+time. Against the previous sizing, MASK rises 75 ps earlier at slow, which
+lengthens every window by that time (0.24 half-period at 1.6 GHz). At slow_cold and 1.6 GHz the even widths end late: MASK
+falls about 0.4 to 0.5 half-period after its place at slow, and STOP follows it
+by only 0.70 carrier cycles on code 01. At 1.3 GHz, close to the 3994 MHz ring
+rate, every code keeps 1.65 carrier cycles or more. The 4493 MHz ring rate
+(1.50 GHz) lies between the two and was not run.
 
-==================================  ===============  ===============  ===============  ===============
-figure (1.33 GHz, code 10)          slow             slow_cold        typical          fast
-==================================  ===============  ===============  ===============  ===============
-en_fast to MASK rise, ps            277              270              183              132
-en_fast pin load, fF                27               27               28               30
-ph1 / ph2 / ph3 pin load, fF        7.9 / 2.5 / 5.1  8.0 / 2.5 / 5.0  8.2 / 2.6 / 5.2  8.4 / 2.7 / 5.3
-cell energy in a 7 ns EN pulse, pJ  0.56             0.55             0.73             0.93
-idle supply power, uW               0.015            0.008            0.013            0.019
-node_error, mV                      1.13             0.81             0.34             0.08
-==================================  ===============  ===============  ===============  ===============
+==================================  ===============  ===============  ===============
+figure (1.33 GHz, code 10)          slow             slow_cold        typical
+==================================  ===============  ===============  ===============
+en_fast to MASK rise, ps            202              209              125
+en_fast pin load, fF                59               59               63
+ph1 / ph2 / ph3 pin load, fF        7.9 / 2.5 / 5.1  8.0 / 2.5 / 5.0  8.2 / 2.6 / 5.2
+cell energy in a 7 ns EN pulse, pJ  0.58             0.57             0.75
+idle supply power, uW               0.019            0.011            0.017
+node_error, mV                      1.08             0.84             0.42
+==================================  ===============  ===============  ===============
 
 The cell energy leaves out the phase drive. The phase pins take about 16 fF
 together, which adds about 0.2 pJ over the nine ring periods of the bench pulse
 at typical. A burst ended by STOP is shorter than the 7 ns bench pulse.
+
+Latency in the whole transmitter
+--------------------------------
+
+``bench/blocks/latency.sp`` runs the whole transmitter in the bench surroundings
+with one rising DATA edge on the codes of the 3494 MHz channel at slow (C = 2,
+F = 172) and prints every edge of the start-up path from the 50% point of DATA.
+The table lists the delays in ps. The first slice conducts when g1 rises under
+g3, which MASK has already raised.
+
+==============================  =====  =========  ======
+edge                            slow   slow_cold  budget
+==============================  =====  =========  ======
+``latch_b`` fall                84     87
+``en_fast`` rise                210    209        400
+``en_fast_b`` fall              309    313
+``en_slow`` rise                421    424
+MASK rise                       410    414        400
+``win`` rise                    412    414        400
+first ph1 rise                  741    743
+g3 rise (on MASK)               623    626
+g1 rise                         919    917
+half amplitude at the load      985    992        1000
+==============================  =====  =========  ======
+
+ph1 to g1 takes 179 ps at slow and 175 ps at slow_cold, inside the 200 ps line.
+MASK to g3 takes 213 ps. The ring start (``en_fast_b`` to the first ph1 rise,
+431 ps at slow) belongs to the DCO. MASK and ``win`` are 10 to 14 ps over their
+400 ps line at both slow corners.
 
 Idle and node_error
 -------------------
@@ -152,16 +206,19 @@ Each deck includes ``hdr.spice`` and ``../../netlist/CELL.spice``, so it runs in
 one corner. ``make mask-window`` runs the window deck at slow, slow_cold and
 typical. The oneshot deck starts its transient from the initial conditions
 without an operating point (``uic``), because the operating point fails at
-slow_cold with the reversed copy.
+slow_cold with the reversed copy. ``bench/blocks/latency.sp`` also includes the
+bench surroundings and the hand-written levels, from ``../../../bench`` and
+``../../../spice``, and runs from the same folder.
 
 Open points
 -----------
 
-* MASK rises 277 ps after ``en_fast`` at slow, so DATA to MASK is about 500 to
-  530 ps against the 400 ps latency line, and the first slice window can be
-  lost at slow.
-* ``en_slow`` comes 265 ps after ``en_fast`` at slow, against 100 to 200 ps.
-* The falling DATA edge reaches ``en_fast`` in 253 ps at slow.
-* The backstop spans 6.1 to 10.5 ns over the corners.
-* Neither cell has been run with the real ring, at the crossed corners, or with
-  mismatch.
+* MASK and ``win`` rise 410 to 414 ps after DATA at the slow corners, against
+  400 ps. Both follow the slow ramp of ``en_fast``, whose 0.33 pF is half ring
+  enables.
+* A falling DATA edge reaches ``en_fast`` about 48 ps later than a rising edge
+  at slow (block bench). The channel benches use rising edges only.
+* At slow_cold and a 1.6 GHz ring rate, codes 01 and 11 end about half a ring
+  half-period late and STOP follows MASK by 0.70 and 0.87 carrier cycles.
+* The backstop spans 6.2 to 10.3 ns over the corners.
+* Neither cell has been run at the crossed corners or with mismatch.

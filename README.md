@@ -17,24 +17,28 @@ A three-stage current-starved ring runs at a third of the carrier. A capacitor b
 
 ## Results
 
-Every figure below comes from the transistor-level schematic netlists (xschem cells with estimated wire capacitance and the kit's junction areas) simulated in ngspice 45 by `signoff run signoff/doorpulse.toml` in a clean clone of this revision. No layout is drawn yet, so no figure comes from an extracted layout, and the real-number model is not written yet. Rows not met stand in signoff/pending with their reasons, and `make test` prints every figure at every corner.
+Every figure below comes from the transistor-level schematic netlists (xschem cells with estimated wire capacitance and the kit's junction areas) simulated in ngspice 45, one bench at one corner with `signoff sim signoff/doorpulse.toml BENCH --corner CORNER` on this revision. No layout is drawn yet, so no figure comes from an extracted layout, and the real-number model is not written yet. Rows not met stand in signoff/pending with their reasons, and `make test` runs every bench at every corner and prints each figure.
 
 | row | limit | typical | slow | slow_cold | fast |
 |---|---|---|---|---|---|
 | function (pulses for three edges) | 3 | 3 | 3 | 3 | 3 |
-| idle_power (uW) | at most 2 | 0.23 | | | |
-| average_power at 10 Mpulse/s (mW) | at most 0.3 | 0.284 (28.4 pJ a burst) | | | |
-| tuning_3494 error (MHz) | at most 50 | 8.6 | 1.4 | 0.6 | 0.6 |
-| bandwidth_3494 (MHz) | at least 500 | 641 | 588 | 584 | 1049 |
-| swing_3494 (V) | at least 0.5 | 0.95 | 0.50 | 0.52 | 1.16 |
-| latency_3494 (ns) | at most 1.0 | 0.95 | 1.25 | 1.25 | 0.58 |
-| tuning_3994 error (MHz) | at most 50 | 4.6 | 0.4 | | 13.6 |
-| bandwidth_3994 (MHz) | at least 500 | 710 | 657 | | 958 |
-| swing_3994 (V) | at least 0.5 | 0.99 | 0.52 | | 1.34 |
-| latency_3994 (ns) | at most 1.0 | 0.85 | 1.24 | | 0.68 |
-| cascode stress vgd_max (V) | at most 1.65 | 1.26 | 1.13 | 1.14 | 1.43 |
+| idle_power (uW) | at most 2 | 0.33 | | | |
+| average_power at 10 Mpulse/s (mW) | at most 0.3 | 0.285 (28.5 pJ a burst) | | | |
+| tuning_3494 error (MHz) | at most 50 | 2.6 | 1.4 | 0.4 | 13.6 |
+| bandwidth_3494 (MHz) | at least 500 | 641 | 573 | 572 | 1101 |
+| swing_3494 (V) | at least 0.5 | 0.90 | 0.497 | 0.53 | 1.27 |
+| latency_3494 (ns) | at most 1.0 | 0.77 | 0.98 | 0.99 | 0.57 |
+| tuning_3994 error (MHz) | at most 50 | 0.4 | 0.4 | 1.4 | 1.4 |
+| bandwidth_3994 (MHz) | at least 500 | 728 | 639 | 640 | 828 |
+| swing_3994 (V) | at least 0.5 | 1.06 | 0.56 | 0.61 | 1.33 |
+| latency_3994 (ns) | at most 1.0 | 0.76 | 0.97 | 1.07 | 0.56 |
+| tuning_4493 error (MHz) | at most 50 | 2.8 | 2.2 | 1.2 | 2.2 |
+| bandwidth_4493 (MHz) | at least 500 | 820 | 662 | 614 | 869 |
+| swing_4493 (V) | at least 0.5 | 1.06 | 0.51 | 0.56 | 1.44 |
+| latency_4493 (ns) | at most 1.0 | 0.74 | 0.95 | 0.95 | 0.46 |
+| cascode stress vgd_max (V) | at most 1.65 | 1.25 | 1.14 | 1.15 | 1.47 |
 
-The chan4493 rows are 0.2 MHz, 783 MHz, 0.93 V and 0.83 ns at typical, with 0.485 V of swing at slow, and 6.8 MHz, 930 MHz, 1.37 V and 0.58 ns at fast. The ripple bench gives shifts of 169 MHz at typical, 248 at slow, 291 at slow_cold and 105 at fast against 80. The fast-corner figures come from `signoff sim` runs of chan3494, chan3994, chan4493 and ripple after the code search learned to steer by the ring rate (doc/design_notes.rst, "Code search at the fast corner"). The first sign-off run had found no code for 3494 MHz there. The latency rows miss at the slow corners, where MASK rises about 280 ps after en_fast. The idle bench also prints node_error_mv, 0.13 mV at typical. The plot below is `make run` at typical on the default codes (C = 2, F = 128), whose carrier is 5.07 GHz.
+Three rows miss. swing_3494 misses at slow by 3 mV, and latency_3994 misses at slow_cold, where the first ring phase rises about 0.5 ns after en_fast. The ripple row misses at every corner, with shifts of 105 to 299 MHz against 80 in the last runs, because the ring's supply pushing is +5 to +11 GHz/V (doc/blocks/dco.rst). The DAC current follows the supply within a burst as specified, and the ring trials that aimed to cancel the pushing are in doc/design_notes.rst. chan3994 with five mismatch samples gives 0.6 to 4.4 MHz of error at typical. The idle bench also prints node_error_mv, 0.44 mV at typical. The plot below is `make run` at typical on the default codes (C = 2, F = 128), whose spectral peak is 5.13 GHz.
 
 ![burst and spectrum at typical](doc/burst_typical.png)
 
