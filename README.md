@@ -17,7 +17,7 @@ A three-stage current-starved ring runs at a third of the carrier. A capacitor b
 
 ## Results
 
-Every figure below comes from the transistor-level schematic netlists (xschem cells with estimated wire capacitance and the kit's junction areas) simulated in ngspice 45, one bench at one corner with `signoff sim signoff/doorpulse.toml BENCH --corner CORNER` on this revision. No layout is drawn yet, so no figure comes from an extracted layout, and the real-number model is not written yet. Rows not met stand in signoff/pending with their reasons, and `make test` runs every bench at every corner and prints each figure.
+Every figure below comes from the transistor-level schematic netlists (xschem cells with estimated wire capacitance and the kit's junction areas) simulated in ngspice 45 by `signoff run signoff/doorpulse.toml` in the clean-clone run of `bash .ci/run` at the revision "Size the front end and the window for the real EN loads", which gave SIGNOFF OPEN with 18 of 22 specification items passed. No layout is drawn yet, so no figure comes from an extracted layout, and the real-number model is not written yet. Rows not met stand in signoff/pending with their reasons, and `make test` runs every bench at every corner and prints each figure.
 
 | row | limit | typical | slow | slow_cold | fast |
 |---|---|---|---|---|---|
@@ -38,7 +38,7 @@ Every figure below comes from the transistor-level schematic netlists (xschem ce
 | latency_4493 (ns) | at most 1.0 | 0.74 | 0.95 | 0.95 | 0.46 |
 | cascode stress vgd_max (V) | at most 1.65 | 1.25 | 1.14 | 1.15 | 1.47 |
 
-Three rows miss. swing_3494 misses at slow by 3 mV, and latency_3994 misses at slow_cold, where the first ring phase rises about 0.5 ns after en_fast. The ripple row misses at every corner, with shifts of 105 to 299 MHz against 80 in the last runs, because the ring's supply pushing is +5 to +11 GHz/V (doc/blocks/dco.rst). The DAC current follows the supply within a burst as specified, and the ring trials that aimed to cancel the pushing are in doc/design_notes.rst. chan3994 with five mismatch samples gives 0.6 to 4.4 MHz of error at typical. The idle bench also prints node_error_mv, 0.44 mV at typical. The plot below is `make run` at typical on the default codes (C = 2, F = 128), whose spectral peak is 5.13 GHz.
+Three rows miss. swing_3494 misses at slow by 3 mV, and latency_3994 misses at slow_cold, where the first ring phase rises about 0.5 ns after en_fast. The ripple row misses at every corner, with shifts of 178 MHz at typical, 244 at slow, 287 at slow_cold and 136 at fast against 80, because the ring's supply pushing is +5 to +11 GHz/V (doc/blocks/dco.rst). The DAC current follows the supply within a burst as specified, and the ring trials that aimed to cancel the pushing are in doc/design_notes.rst. chan3994 with five mismatch samples gives 0.6 to 4.4 MHz of error at typical. The idle bench also prints node_error_mv, 0.44 mV at typical. Each block's shortest bench also ran at the crossed corners of process, supply and temperature (doc/crossings.rst). The plot below is `make run` at typical on the default codes (C = 2, F = 128), whose spectral peak is 5.13 GHz.
 
 ![burst and spectrum at typical](doc/burst_typical.png)
 
