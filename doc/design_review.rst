@@ -45,8 +45,8 @@ The plan was reviewed before design work began. Each finding below has the case 
    * - R7
      - ripple at slow_cold: only falling edges starved, rising edges push by about -1.7 per volt
      - blocks ripple_pushing at slow_cold
-     - both edges starved, or unstarved edges under 15% of the period
-     - ``make dco-pushing`` at every corner, ripple bench
+     - not yet achieved: the rising edges stay unstarved for about half of the period, and the DAC current follows VDD within a burst. Three ring changes were tried (doc/design_notes.rst, DCO supply tracking), and the ripple row stays pending
+     - ``make dco-pushing`` at every corner (+5.2 to +10.8 GHz/V), ripple bench (136 to 287 MHz)
    * - R8
      - 12 carrier cycles at 3494 MHz give about 424 MHz of bandwidth
      - misses 500 MHz outside CI
