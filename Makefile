@@ -25,11 +25,6 @@ $(NETDIR)/%.spice: xschem/%.sch
 benches:
 	tclsh tools/benches.tcl
 
-# Whole transmitter at the typical corner, with a plot
-run: all
-	@python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install --quiet matplotlib numpy
-	tools/show.sh $(CORNER)
-
 # Measurement tests, then sign-off on every configuration
 test: all
 	tclsh tests/run.tcl
@@ -74,37 +69,36 @@ block-oneshot block-mask_window block-latency: block-%: bench/blocks/%.sp
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $< $(BLOCKDIR)/$(CORNER)/
 	cd $(BLOCKDIR)/$(CORNER) && PDK=ihp-sg13g2 ngspice -b $*.sp > $*.log 2>&1
 	@! grep -i '^error' $(BLOCKDIR)/$(CORNER)/$*.log
-	@sed -n '/results/,$$p' $(BLOCKDIR)/$(CORNER)/$*.log | grep -v '^$$\|^Note'
+	@grep -E '^($*: |[a-z_0-9]+ = )' $(BLOCKDIR)/$(CORNER)/$*.log || { echo '$* printed no figures'; exit 1; }
 	@grep '^mask_window:' $(BLOCKDIR)/$(CORNER)/$*.log || true
 
 # Window and STOP at the corners of the review
 mask-window:
 	for c in slow slow_cold typical; do $(MAKE) block-mask_window CORNER=$$c || exit 1; done
 
-# chan3494 at one corner with the longest burst (MW = 11)
-longest-burst: all
-	@mkdir -p build/longest-$(CORNER)
-	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/longest-$(CORNER)/
-	tclsh tools/corner_header.tcl $(CORNER) > build/longest-$(CORNER)/hdr.spice
-	{ head -n 1 build/bench/chan3494.sp; echo '.include hdr.spice'; \
-	  for netlist in $(CELLS); do echo ".include ../../$(NETDIR)/$$netlist.spice"; done; \
-	  tail -n +2 build/bench/chan3494.sp | sed 's/^set num_threads=1$$/set num_threads=1\nalterparam mwcode = 3/'; \
-	} > build/longest-$(CORNER)/chan3494_mw11.sp
-	cd build/longest-$(CORNER) && PDK=ihp-sg13g2 ngspice -b chan3494_mw11.sp > chan3494_mw11.log 2>&1
-	@! grep '^Error' build/longest-$(CORNER)/chan3494_mw11.log
-	@grep -E '^(best code|[a-z_0-9]+ = )' build/longest-$(CORNER)/chan3494_mw11.log
-
 # One whole-transmitter bench outside sign-off, at any corner of tools/corner_header.tcl
+# ALTER adds a control line after the thread setting, SUFFIX names the run folder.
+WHOLE = build/whole-$*-$(CORNER)$(SUFFIX)
 whole-%: all
-	@mkdir -p build/whole-$*-$(CORNER)
-	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/whole-$*-$(CORNER)/
-	tclsh tools/corner_header.tcl $(CORNER) > build/whole-$*-$(CORNER)/hdr.spice
+	@mkdir -p $(WHOLE)
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(WHOLE)/
+	tclsh tools/corner_header.tcl $(CORNER) > $(WHOLE)/hdr.spice
 	{ head -n 1 build/bench/$*.sp; echo '.include hdr.spice'; \
 	  for netlist in $(CELLS); do echo ".include ../../$(NETDIR)/$$netlist.spice"; done; \
-	  tail -n +2 build/bench/$*.sp; } > build/whole-$*-$(CORNER)/$*.sp
-	cd build/whole-$*-$(CORNER) && PDK=ihp-sg13g2 ngspice -b $*.sp > $*.log 2>&1
-	@! grep '^Error' build/whole-$*-$(CORNER)/$*.log
-	@grep -E '^[a-z_0-9]+ = ' build/whole-$*-$(CORNER)/$*.log
+	  tail -n +2 build/bench/$*.sp | sed 's/^set num_threads=1$$/&\n$(ALTER)/'; } > $(WHOLE)/$*.sp
+	cd $(WHOLE) && PDK=ihp-sg13g2 ngspice -b $*.sp > $*.log 2>&1
+	@! grep '^Error' $(WHOLE)/$*.log
+	@grep -E '^[a-z_0-9]+ = ' $(WHOLE)/$*.log
+
+# chan3494 with the longest burst (MW = 11)
+longest-burst:
+	$(MAKE) --no-print-directory whole-chan3494 ALTER='alterparam mwcode = 3' SUFFIX=-mw11
+
+# Whole transmitter on the default codes, with a plot of the burst
+run:
+	@python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install --quiet matplotlib numpy
+	$(MAKE) --no-print-directory whole-show
+	python3 tools/plot_burst.py build/whole-show-$(CORNER)/burst.txt build/doorpulse_burst.png
 
 # Shortest benches at the crossed corners
 CROSSINGS := ff_lv_hot ss_hv_cold tt_rwcs tt_rbcs

@@ -3,7 +3,7 @@
 * (Hz) and the variable search_ring (a saved ring phase node) first; the search
 * leaves the best code's run as the current plot, with code_c, code_f and the
 * spectrum variables of that run.
-let best_code = -1
+let best_code = 128
 let best_error = 1e12
 let coarse_error = 1e12
 let coarse_code = 0
@@ -84,13 +84,6 @@ while step < 14
       let fine_low = fcode
     else
       let fine_high = fcode
-    end
-  end
-
-  * keep a code for the last run if no spectrum was usable
-  if step = 12
-    if best_code < 0
-      let best_code = 256 * coarse_code + fcode
     end
   end
   let step = step + 1

@@ -106,3 +106,8 @@ Joining the front end and the driver
 ------------------------------------
 
 The new oneshot, mask generator and predriver and the new driver were sized apart. Together they gave 0.496 V on chan3494 at slow (`signoff sim`, schematic), below both helpers' own figures, with half amplitude at 0.985 ns. The window PMOS was widened from 48 um to 56 um, which the predriver sizing runs had shown to add about 1.7% of swing at slow. The whole transmitter then gave 0.497 V, so the swing_3494 row still misses at slow, by 3 mV.
+
+Block run printing
+------------------
+
+The block targets printed a deck's log from its first line that held "results" onward. bench/blocks/mask_window.sp printed no such line, so `make mask-window` failed after a good simulation. The targets now print the lines that a block deck writes as figures (``name = value``, or lines that begin with the deck's name), and fail when there are none.

@@ -176,8 +176,5 @@ foreach n step0_b step2_b step4_b after_even after_odd
 end
 let node_error_mv = worst*1e3
 echo "mask_window: idle $&idle_uw uW, node_error $&node_error_mv mV"
-
-* mark the end for the make target, which prints from this line
-echo "mask_window results"
 .endc
 .end
