@@ -6,7 +6,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
 CORNER ?= typical
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist benches run test signoff clean driver-block block-oneshot block-mask_window block-latency mask-window dco-range dco-pushing longest-burst crossings
+.PHONY: all netlist benches run test signoff clean driver-block block-oneshot block-mask_window block-latency mask-window dco-range dco-pushing longest-burst supply-inductance crossings
 
 all: netlist benches
 
@@ -77,15 +77,21 @@ mask-window:
 	for c in slow slow_cold typical; do $(MAKE) block-mask_window CORNER=$$c || exit 1; done
 
 # One whole-transmitter bench outside sign-off, at any corner of tools/corner_header.tcl
-# ALTER adds a control line after the thread setting, SUFFIX names the run folder.
+# ALTER adds a control line after the thread setting, SUFFIX names the run folder,
+# and SUPPLY_L puts an inductor in series with the supply's 0.5 ohm.
 WHOLE = build/whole-$*-$(CORNER)$(SUFFIX)
+SUPPLY_EDIT = $(if $(SUPPLY_L),-e 's/^Rsupply vsupply vdd 0.5$$/Rsupply vsupply vsupply_l 0.5\nLsupply vsupply_l vdd $(SUPPLY_L)/')
 whole-%: all
 	@mkdir -p $(WHOLE)
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(WHOLE)/
 	tclsh tools/corner_header.tcl $(CORNER) > $(WHOLE)/hdr.spice
+	sed -e '' $(SUPPLY_EDIT) bench/fixture.sp > $(WHOLE)/fixture.sp
+	$(if $(SUPPLY_L),grep -q '^Lsupply ' $(WHOLE)/fixture.sp)
 	{ head -n 1 build/bench/$*.sp; echo '.include hdr.spice'; \
 	  for netlist in $(CELLS); do echo ".include ../../$(NETDIR)/$$netlist.spice"; done; \
-	  tail -n +2 build/bench/$*.sp | sed 's/^set num_threads=1$$/&\n$(ALTER)/'; } > $(WHOLE)/$*.sp
+	  tail -n +2 build/bench/$*.sp | sed -e 's/^set num_threads=1$$/&\n$(ALTER)/' \
+	      -e 's#^\.include \.\./\.\./bench/fixture\.sp$$#.include fixture.sp#'; } > $(WHOLE)/$*.sp
+	grep -q '^\.include fixture\.sp$$' $(WHOLE)/$*.sp
 	cd $(WHOLE) && PDK=ihp-sg13g2 ngspice -b $*.sp > $*.log 2>&1
 	@! grep '^Error' $(WHOLE)/$*.log
 	@grep -E '^[a-z_0-9]+ = ' $(WHOLE)/$*.log
@@ -94,7 +100,13 @@ whole-%: all
 longest-burst:
 	$(MAKE) --no-print-directory whole-chan3494 ALTER='alterparam mwcode = 3' SUFFIX=-mw11
 
-# Whole transmitter on the default codes, with a plot of the burst
+# chan3994 with 1 nH in series with the supply's 0.5 ohm
+supply-inductance:
+	for corner in typical slow; do \
+	    $(MAKE) --no-print-directory whole-chan3994 CORNER=$$corner SUPPLY_L=1n SUFFIX=-1nH || exit 1; \
+	done
+
+# Whole transmitter on the 3994 MHz code that the search finds, with a plot of the burst
 run:
 	@python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install --quiet matplotlib numpy
 	$(MAKE) --no-print-directory whole-show

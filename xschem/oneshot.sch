@@ -311,7 +311,7 @@ T {backstop timer, 8 ns after en_slow rises} 4800 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 4800 -360 0 0 {name=Rtimer w=0.5e-6 l=100e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 4800 -390 0 0 {name=l205 sig_type=std_logic lab=en_slow}
 C {lab_pin.sym} 4800 -330 0 0 {name=l206 sig_type=std_logic lab=timer}
-T {RC near 11 ns, rppd for its small drift} 4840 -370 0 0 0.2 0.2 {}
+T {RC near 8 ns at the sheet value, rppd for its small drift} 4840 -370 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 4800 -200 0 0 {name=Ctimer model=cap_cmim w=10e-6 l=10e-6 spiceprefix=X m=1}
 C {lab_pin.sym} 4800 -230 0 0 {name=l207 sig_type=std_logic lab=timer}
 C {lab_pin.sym} 4800 -170 0 0 {name=l208 sig_type=std_logic lab=vss}

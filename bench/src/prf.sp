@@ -20,11 +20,25 @@ alterparam ccode = $&code_c
 alterparam fcode = $&code_f
 reset
 tran 5p 200.5n 0 20p
-let supply_power = -v(vdd) * i(Vsupply)
-meas tran average_watts avg supply_power from=0.5n to=200.5n
-let power_mw = average_watts * 1e3
-let energy_pj = average_watts * 100e-9 * 1e12
-echo power_mw = $&power_mw
-echo energy_pj = $&energy_pj
+
+* count the bursts whose envelope passes 0.1 V
+let rf_magnitude = abs(v(rf))
+let first_burst = 0
+let second_burst = 0
+meas tran first_burst max rf_magnitude from=0.5n to=10.5n
+meas tran second_burst max rf_magnitude from=100.5n to=110.5n
+let bursts = (first_burst > 0.1) + (second_burst > 0.1)
+echo bursts = $&bursts
+
+if bursts < 2
+  echo prf figures missing: only $&bursts of the 2 bursts fired
+else
+  let supply_power = -v(vdd) * i(Vsupply)
+  meas tran average_watts avg supply_power from=0.5n to=200.5n
+  let power_mw = average_watts * 1e3
+  let energy_pj = average_watts * 100e-9 * 1e12
+  echo power_mw = $&power_mw
+  echo energy_pj = $&energy_pj
+end
 .endc
 .end

@@ -6,6 +6,8 @@ R1 load 0 1k
 tran 1p 5n 0 1p
 let burst_load = v(load)
 let burst_stress = v(load)
+let burst_drain = v(load)
+let burst_supply = v(load)
 set burst_from = 0.5e-9
 set burst_to = 5e-9
 *@ burst
