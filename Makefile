@@ -6,7 +6,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
 CORNER ?= typical
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist benches run test signoff clean driver-block block-oneshot block-mask_window block-latency mask-window dco-range dco-pushing longest-burst crossings
+.PHONY: all netlist benches run test signoff clean driver-block block-oneshot block-mask_window block-latency mask-window dco-range dco-pushing dco-plates longest-burst crossings
 
 all: netlist benches
 
@@ -57,6 +57,18 @@ dco-range dco-pushing: dco-%: $(NETDIR)/dco_ring.spice $(NETDIR)/dco_caps.spice 
 	cp bench/blocks/dco_$*.sp build/dco-$*-$(CORNER)/
 	cd build/dco-$*-$(CORNER) && PDK=ihp-sg13g2 ngspice -b dco_$*.sp > dco_$*.log 2>&1
 	@grep -E '^(carrier|failed_cases|idle_|burst_energy|code|pushing|fine_step)' build/dco-$*-$(CORNER)/dco_$*.log
+
+# Block run of the DCO's off capacitor plates over a short and a long sleep
+# The deck quits with status 1 on a failed measure, so the figures are printed before the status is checked.
+dco-plates: $(NETDIR)/dco_ring.spice $(NETDIR)/dco_caps.spice $(NETDIR)/dco_dac.spice $(NETDIR)/predriver.spice $(NETDIR)/decap.spice
+	@mkdir -p build/dco-plates-$(CORNER)
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/dco-plates-$(CORNER)/
+	tclsh tools/corner_header.tcl $(CORNER) > build/dco-plates-$(CORNER)/hdr.spice
+	cp bench/blocks/dco_plates.sp build/dco-plates-$(CORNER)/
+	cd build/dco-plates-$(CORNER) && { PDK=ihp-sg13g2 ngspice -b dco_plates.sp > dco_plates.log 2>&1; echo $$? > status; }
+	@grep -E '^([a-z_0-9]+ = |[a-z_0-9 ]+ failed$$)' build/dco-plates-$(CORNER)/dco_plates.log || true
+	@test "$$(cat build/dco-plates-$(CORNER)/status)" = 0 || { echo "dco_plates: ngspice exited with status $$(cat build/dco-plates-$(CORNER)/status)"; exit 1; }
+	@grep -q '^failed_measures = 0$$' build/dco-plates-$(CORNER)/dco_plates.log || { echo 'dco_plates: run incomplete or a measure failed'; exit 1; }
 
 # Run one block deck at CORNER in its own folder
 BLOCKDIR := build/blocks
