@@ -95,6 +95,47 @@ In the whole transmitter on the schematic, the ripple bench gives a shift of 299
 
 en_fast drives 110 um and en_fast_b 212 um of gate in dco_ring, so the EN buffers of the oneshot must be sized for about 0.15 pF and 0.3 pF.
 
+Off capacitor plates
+--------------------
+
+The lower plate of an off capacitor unit has no DC path, because its switch is off and the plate sees only the switch's drain junction. The plate follows its ring or twin node through the unit and keeps its charge between bursts, so the nodes that rest at a preset carry plates that do not.
+
+bench/blocks/dco_plates.sp runs the DCO with the loads of dco_range.sp at C = 3 and F = 128, so unit 3 is off on every node (plates b03 to b53 in dco_caps). en_fast gives a 4 ns burst from the operating point, a 10 ns sleep, a second burst, a 1 us sleep and a third burst, with a time step of at most 20 ps. You start it with ``make dco-plates CORNER=typical``, and the target fails if a measure fails. The figures below come from that run and the same run at slow_cold, both on the schematic netlists. Every plate starts within 1 nV of VSS.
+
+Off plate voltages over the three bursts, in V:
+
+=======  ===========  ======  =======  ==================  =================
+plate    corner       lowest  highest  end of 10 ns sleep  end of 1 us sleep
+=======  ===========  ======  =======  ==================  =================
+ring1    typical      -0.06   1.14     0.00                0.00
+ring2    typical      -0.03   1.14     0.00                0.00
+ring3    typical      -0.66   0.73     0.69                0.72
+twin1    typical      -0.01   1.14     0.00                0.00
+twin2    typical      -0.15   1.14     0.00                0.00
+twin3    typical      -0.70   0.78     0.73                0.76
+ring1    slow_cold    -0.04   1.05     0.00                0.00
+ring2    slow_cold    0.00    1.04     0.00                0.00
+ring3    slow_cold    -0.70   0.64     0.54                0.57
+twin1    slow_cold    -0.09   1.05     0.00                0.00
+twin2    slow_cold    -0.01   1.05     0.00                0.00
+twin3    slow_cold    -0.72   0.64     0.55                0.58
+=======  ===========  ======  =======  ==================  =================
+
+Carrier (3 times the ring rate) of the first ring period of each burst, from the first two ph1 rises after en_fast, in MHz:
+
+=========================================  ========  ===========
+burst                                      typical   slow_cold
+=========================================  ========  ===========
+burst 1, from the operating point          4558      2944
+burst 2, after a 10 ns sleep               4570      2964
+burst 3, after a 1 us sleep                4573      2962
+burst 1 settled, ph1 rises 2 to 4          4643      2974
+=========================================  ========  ===========
+
+The plates on ring3 and twin3, which rest high, fall 0.66 to 0.72 V below VSS on the first fall of their node and forward-bias the switch's drain junction. They then rest at 0.54 to 0.76 V and are still there after the 1 us sleep, and the highest values come at the end of the third burst. The plates on the nodes that rest low return to VSS. The first period after a sleep is 12 to 19 MHz above the first period from the operating point, so the start of a burst depends on the bursts before it by 0.3% to 0.6% of the carrier.
+
+The fix is a defined rest level for each off plate that follows its node's rest level, with two off devices in every idle path. It waits for the redesign of the ring, and the bank is unchanged until then.
+
 Open points
 -----------
 
