@@ -67,3 +67,38 @@ The plan was reviewed before design work began. Each finding below has the case 
      - energy line missing
      - the chain runs at a third of the rate, and the budget has a phase distribution line
      - prf bench, energy_pj
+   * - R12
+     - chan3494 with a falling DATA edge at its searched code at slow: t_half 1.044 ns against 0.984 ns for the rising edge (``make whole-chan3494 CORNER=slow``, schematic), because the falling edge passes one more inverter in the oneshot
+     - misses latency rows at slow on falling edges
+     - every chan bench and the ripple bench run the best code on a rising and a falling edge and print the worse figure of the two (bench/worse.ctl). The latency rows that miss on the falling edge stand in signoff/pending with both figures
+     - the chan and ripple benches at every corner, tests/cases/worse_first_then_second.sp and worse_second_then_first.sp
+   * - R13
+     - chan3494 at fast: out reaches 2.80 V, with 1.90 V from drain to source across the cascode, while vgd_max reads 1.47 V
+     - cascode drain-source near the kit's breakdown
+     - the chan benches print vds_max (largest out minus the cascode source x) beside vgd_max, and the drain_stress rows hold it to 1.65 V. The driver repair is in doc/design_notes.rst (Driver stress at the fast corner)
+     - drain_stress_3494, drain_stress_3994 and drain_stress_4493 at every corner, tests/cases/burst_rising.sp and burst_falling.sp
+   * - R14
+     - the ripple bench computed each phase's operating point at the ripple's value at t = 0, so the DAC bias started away from its steady state by up to 4.5 mV
+     - ripple figures off by up to about 40 MHz
+     - the ripple starts at its mean at t = 0 and the data edge moves across its period in eighths, on both edges, each against its own ripple-free peak
+     - ripple bench at every corner
+   * - R15
+     - typical, C = 3: the off units' plates on ring3 and twin3 fall 0.66 and 0.70 V below VSS on the first fall of their node, then rest near 0.7 V through a 1 us sleep
+     - junction forward bias, nodes not at preset
+     - none in this revision. A defined rest level for each off plate waits for the ring's redesign
+     - ``make dco-plates`` (doc/blocks/dco.rst, Off capacitor plates)
+   * - R16
+     - any tuning row with 1 nH of package or grid in the supply, where the burst's charge rings the supply inside the burst
+     - tuning unproven with a real supply path
+     - the chan benches print vdd_min during the burst, and ``make supply-inductance`` runs chan3994 with 1 nH in series with the 0.5 ohm supply
+     - ``make supply-inductance`` (doc/supply.rst)
+   * - R17
+     - ``make dco-pushing`` at typical: +5.97 GHz/V with a constant DAC current and +6.65 GHz/V with the tracking DAC, so ripple shifts 136 to 287 MHz against 80
+     - blocks ripple_pushing at every corner
+     - none in this revision. The ring's redesign (both edges starved, its own filtered or regulated rail) waits until the specification stands, and ripple_pushing stays pending
+     - ``make dco-pushing``, ripple bench
+   * - R18
+     - ``make run`` on C = 2, F = 128 peaked at 5.13 GHz, the prf bench did not check that both bursts fired, and two size comments were wrong
+     - README run off channel, small bench gaps
+     - ``make run`` searches the 3994 MHz code first, the prf bench prints bursts and gives no power figure unless both fired, and the Rtimer and Mnis1 to Mnis3 comments give the real sizes
+     - ``make run``, prf bench
