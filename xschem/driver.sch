@@ -30,14 +30,6 @@ C {lab_pin.sym} 20 190 0 1 {name=l10 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 160 0 0 {name=l11 sig_type=std_logic lab=g2}
 C {lab_pin.sym} 20 160 0 1 {name=l12 sig_type=std_logic lab=vss}
 T {source at vss, opens the window and sets the slow current} 60 150 0 0 0.2 0.2 {}
-C {capa.sym} 400 -80 0 0 {name=Cwx m=1 value=9f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 400 -110 0 0 {name=l13 sig_type=std_logic lab=x}
-C {lab_pin.sym} 400 -50 0 0 {name=l14 sig_type=std_logic lab=vss}
-T {shared x route across the three slices} 440 -90 0 0 0.2 0.2 {}
-C {capa.sym} 400 80 0 0 {name=Cwy1 m=1 value=3f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 400 50 0 0 {name=l15 sig_type=std_logic lab=y1}
-C {lab_pin.sym} 400 110 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {y node wire estimate} 440 70 0 0 0.2 0.2 {}
 T {slice group 2, on while g2 and g3 are both high} 800 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 -160 0 0 {name=Mc2 l=0.13u w=64u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -190 0 1 {name=l17 sig_type=std_logic lab=out}
@@ -57,10 +49,6 @@ C {lab_pin.sym} 820 190 0 1 {name=l26 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 780 160 0 0 {name=l27 sig_type=std_logic lab=g3}
 C {lab_pin.sym} 820 160 0 1 {name=l28 sig_type=std_logic lab=vss}
 T {source at vss, opens the window and sets the slow current} 860 150 0 0 0.2 0.2 {}
-C {capa.sym} 1200 80 0 0 {name=Cwy2 m=1 value=3f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1200 50 0 0 {name=l31 sig_type=std_logic lab=y2}
-C {lab_pin.sym} 1200 110 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {y node wire estimate} 1240 70 0 0 0.2 0.2 {}
 T {slice group 3, on while g3 and g1 are both high} 1600 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -160 0 0 {name=Mc3 l=0.13u w=64u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -190 0 1 {name=l33 sig_type=std_logic lab=out}
@@ -80,11 +68,3 @@ C {lab_pin.sym} 1620 190 0 1 {name=l42 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1580 160 0 0 {name=l43 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 1620 160 0 1 {name=l44 sig_type=std_logic lab=vss}
 T {source at vss, opens the window and sets the slow current} 1660 150 0 0 0.2 0.2 {}
-C {capa.sym} 2000 80 0 0 {name=Cwy3 m=1 value=3f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 2000 50 0 0 {name=l47 sig_type=std_logic lab=y3}
-C {lab_pin.sym} 2000 110 0 0 {name=l48 sig_type=std_logic lab=vss}
-T {y node wire estimate} 2040 70 0 0 0.2 0.2 {}
-C {capa.sym} 2600 -160 0 0 {name=Cwout m=1 value=40f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 2600 -190 0 0 {name=l49 sig_type=std_logic lab=out}
-C {lab_pin.sym} 2600 -130 0 0 {name=l50 sig_type=std_logic lab=vss}
-T {drain bus, coil feed and DC block bottom plate} 2640 -170 0 0 0.2 0.2 {}
