@@ -6,9 +6,9 @@ XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
 CORNER ?= typical
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist benches run test signoff clean driver-block block-oneshot block-mask_window block-latency mask-window dco-range dco-pushing longest-burst crossings
+.PHONY: all netlist benches layout layout-png run test signoff clean driver-block block-oneshot block-mask_window block-latency mask-window dco-range dco-pushing longest-burst crossings
 
-all: netlist benches
+all: netlist benches layout
 
 netlist: $(CELLS:%=$(NETDIR)/%.spice)
 
@@ -24,6 +24,21 @@ $(NETDIR)/%.spice: xschem/%.sch
 # Paste the shared control scripts into the bench decks
 benches:
 	tclsh tools/benches.tcl
+
+# Draw the driver with the PDK's MOS generator into build/layout
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: build/layout/driver.gds
+build/layout/driver.gds: layout/driver.tcl
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && $(MAGIC) ../../layout/driver.tcl < /dev/null > magic.log 2>&1 || { tail -n 20 magic.log; exit 1; }
+	@grep '^driver:' build/layout/magic.log && grep -q 'wrote driver.mag and driver.gds' build/layout/magic.log || { tail -n 20 build/layout/magic.log; echo 'layout/driver.tcl did not finish'; exit 1; }
+	@test -s build/layout/driver.mag
+
+# Picture the drawn driver for the documentation
+PYTHON_EXE ?= python3
+layout-png: build/layout/driver.gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) tools/layout_png.py $< doc/driver_layout.png 1200
 
 # Measurement tests, then sign-off on every configuration
 test: all
