@@ -19,3 +19,10 @@ foreach {name hertz} {chan3494 3494.4e6 chan3994 3993.6e6 chan4493 4492.8e6} {
     emit [file join $out $name.sp] [expand $root $text]
     puts "wrote build/bench/$name.sp"
 }
+
+# Write the drawn driver's bench, chan3994 with the leaf cells that driver.toml does not list
+set text [string map {@target@ 3993.6e6 @name@ drive} $template]
+set leaves {oneshot dco_ring dco_dac dco_caps mask_generator predriver dcblock decap}
+regsub {\n} $text "\n[join [lmap cell $leaves {string cat .include { } ../../build/netlist/$cell.spice}] \n]\n" text
+emit [file join $out drive.sp] [expand $root $text]
+puts "wrote build/bench/drive.sp"
