@@ -23,6 +23,45 @@ Three 64 um thin-oxide cascodes on win sit between out and one shared node x, wh
 
 The driver carries estimated wire loads of 9 fF on x, 3 fF on each y node and 40 fF on out for the drain bus, coil feed and DC block bottom plate.
 
+Layout
+------
+
+.. image:: ../driver_layout.png
+
+The driver is drawn by layout/driver.tcl, a Magic script on the PDK's sg13_lv_nmos generator. ``make layout`` writes build/layout/driver.mag, the generated device cells and build/layout/driver.gds, and ``make layout-png`` redraws doc/driver_layout.png from that GDS. The device sizes come from the table at the top of the script, one line for each group, so you resize a group by editing its line. Every group must keep the cascodes' finger width.
+
+Each slice is split into two segments of half its fingers (8 cascode, 9 upper and 13 lower fingers of 4 um), and the six segment columns are placed in the order 1 2 3 1 2 3. Every slice therefore sees the same gate, drain and source wiring, shifted by three columns. A column stacks the slice's cascode segment at the top, its upper device in the middle and its lower device at the bottom, so a slice's current runs straight down its two columns from out to vss. Each row ends on both sides in a two-finger dummy whose gate, drain and source are shorted to vss. A ring of substrate taps surrounds the three rows, and a tap strip crosses each of the two channels between them.
+
+Metal2 straps take the even contact columns of a segment up and the odd ones down to Metal2 plates between the rows: out above the cascodes, x between the cascodes and the upper devices, one y plate for each column between the upper and lower devices, and vss below the lower devices. Each gate strip leaves its segment on Metal1 at a column end and climbs to a Metal3 track. The win track runs under the cascodes, and the g1, g2 and g3 tracks run between the upper and lower rows, next to the y1, y2 and y3 tracks that join each slice's two y plates. The ports g1, g2, g3 and win are labelled at the left end of their tracks and out and vss on their Metal3 plates. x, y1, y2 and y3 are labelled as well, so probes such as v(xdut.xdriver.x) work on the extraction.
+
+The buses are sized for the peak drain current with the PDK's limit of 2 mA/um for Metal2 to Metal5. The peak is 28.5 mA, at the fast corner on the 3494 MHz ring rate, from ``make driver-block CORNER=fast`` with a 0 V source added in series with the driver's out. The script takes 30 mA.
+
+======  ==============================================  ============  ==============
+net     wiring                                          width         current
+======  ==============================================  ============  ==============
+out     Metal2 plate under a Metal3 plate, Via2 array   7.5 + 7.5 um  30 mA
+vss     as out, with a Via1 strip to the ring           7.5 + 7.5 um  30 mA
+x       Metal2 plate                                    5 um          10 mA sideways
+======  ==============================================  ============  ==============
+
+Only one slice conducts at a time while all six cascode segments feed x, so at most a third of the current runs along x. Each contact column serves two fingers and has 11 contacts (3.3 mA at 0.3 mA each). Its Via1 strip is cut to the vias that its share of the peak needs at 0.4 mA each: 41% of the strip for the cascodes (1.3 mA a column), 97% for the upper devices (3.3 mA) and 63% for the lower devices (2.3 mA). Drain vias sit at the top of the strip and source vias at the bottom, so drain and source Metal2 run side by side only as far as the current needs. Note that the 0.2 um Metal2 of a contact column carries more than 2 mA/um at the peak. Its mean current is far lower, about 0.2 mA at 10 Mpulse/s for the 18 pC that a burst draws at fast (24 pJ at 1.32 V in the block run).
+
+``signoff run signoff/driver.toml --only drc,lvs,pex`` passes DRC, LVS (9 devices and 6 ports) and extraction. It reports an area of 2711 um2 (driver.area_um2, 64.2 um x 42.2 um with the port stubs) and 335 fF of wiring capacitance (driver.wiring_fF). The largest parts are out to x (33 fF), each y node to vss (29 fF) and to x (24 fF), out to vss (22 fF) and x to vss (16 fF). Most of it lies between neighbouring contact columns of the fingers, against 58 fF of estimated wire load that the schematic carried before it was drawn. The planted fault tests/faults/swapped_slice_gates.patch, which gives Ma1 and Ma2 each other's gate, is caught by LVS.
+
+The whole transmitter on the 3994 MHz code was run by ``signoff sim`` at the corner named, with ``--samples 0`` for doorpulse.toml. Before the driver's layout key, doorpulse.toml simulated the schematic with its estimated wire loads. With the key, doorpulse.toml and driver.toml both simulate the Magic extraction.
+
+==========================  ==========  =====================  ========  ========  ============
+bench                       corner      driver netlist         vpp (V)   vgd (V)   t_half (ns)
+==========================  ==========  =====================  ========  ========  ============
+doorpulse.toml chan3994     typical     schematic, estimates   1.056     1.25      0.760
+doorpulse.toml chan3994     typical     extracted              1.006     1.24      0.765
+driver.toml drive           typical     extracted              1.006     1.24      0.765
+driver.toml drive           slow        extracted              0.544     1.13      1.078
+driver.toml drive           slow_cold   extracted              0.595     1.14      1.077
+==========================  ==========  =====================  ========  ========  ============
+
+The extraction lowers the swing at typical by 5%. The drive bench is chan3994's deck with the netlists of the other leaf cells included, because driver.toml lists only the driver, and signoff keeps those includes. The drive bench has not been run at the fast corner.
+
 DC block and decap
 ------------------
 
