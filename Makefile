@@ -45,10 +45,17 @@ test: all
 	tclsh tests/run.tcl
 	$(MAKE) --no-print-directory signoff
 
+# The configurations run side by side, so that the drawn driver's benches fill the
+# cores that the longest transmitter benches leave idle.
 signoff: all
-	@status=0; for config in $(CONFIGS); do \
-	    signoff run $$config 2>&1 | tee build/signoff.log; \
-	    tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
+	@for config in $(CONFIGS); do \
+	    echo "signoff run $$config: started, log in build/signoff-$$(basename $$config .toml).log"; \
+	    signoff run $$config > build/signoff-$$(basename $$config .toml).log 2>&1 & \
+	done; wait; \
+	status=0; for config in $(CONFIGS); do \
+	    log=build/signoff-$$(basename $$config .toml).log; \
+	    echo; echo "== signoff run $$config"; cat $$log; \
+	    tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
 	done; \
 	echo; echo "signoff/pending:"; cat signoff/pending; \
 	echo; tclsh tools/bench_seconds.tcl; \

@@ -16,6 +16,8 @@ let target = 3993.6e6
 set search_ring = xdut.ph1
 let edge = 0
 let eighth = 0
+let edge_time = 0
+let stop_time = 0
 let shift = 0
 let worst_shift = 0
 let quiet_rising = 0
