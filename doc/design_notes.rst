@@ -13,6 +13,11 @@ Shared control scripts
 
 ngspice's ``source`` command, run inside a ``.control`` block, reads the file as a new circuit and replaces the one being simulated, so the spectrum script cannot be sourced between runs of a search. The shared scripts (bench/spectrum.ctl, bench/burst.ctl, bench/search.ctl) are therefore pasted into the decks by tools/benches.tcl at build time, and the decks in build/bench are never committed.
 
+Vectors across runs
+-------------------
+
+A vector made with ``let`` after a simulation belongs to that run's plot and is gone once the next ``tran`` makes a new plot. The first ripple bench with the data edge moved across the ripple period made its edge and stop times inside the loop, so every run after the first read an empty window and ngspice reported errors. Every vector that must outlive a run (the worse-edge figures, the edge and stop times, the ripple-free peaks) is now made before the search, in the constant plot, and only updated afterwards.
+
 Operating point of the whole transmitter
 ----------------------------------------
 
