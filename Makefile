@@ -111,19 +111,26 @@ block-oneshot block-mask_window block-latency: block-%: bench/blocks/%.sp
 mask-window:
 	for c in slow slow_cold typical; do $(MAKE) block-mask_window CORNER=$$c || exit 1; done
 
+# Extract the drawn driver as sign-off simulates it
+EXTRACTED := build/extracted/driver.spice
+$(EXTRACTED): build/layout/driver.gds $(NETDIR)/driver.spice
+	signoff extract signoff/driver.toml driver
+	@grep -q '^\.subckt driver ' $@
+
 # One whole-transmitter bench outside sign-off, at any corner of tools/corner_header.tcl
-# ALTER adds a control line after the thread setting, SUFFIX names the run folder,
-# and SUPPLY_L puts an inductor in series with the supply's 0.5 ohm.
+# The driver is its extraction. ALTER adds a control line after the thread setting,
+# SUFFIX names the run folder, and SUPPLY_L puts an inductor in series with the supply's 0.5 ohm.
 WHOLE = build/whole-$*-$(CORNER)$(SUFFIX)
 SUPPLY_EDIT = $(if $(SUPPLY_L),-e 's/^Rsupply vsupply vdd 0.5$$/Rsupply vsupply vsupply_l 0.5\nLsupply vsupply_l vdd $(SUPPLY_L)/')
-whole-%: all
+whole-%: all $(EXTRACTED)
 	@mkdir -p $(WHOLE)
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(WHOLE)/
 	tclsh tools/corner_header.tcl $(CORNER) > $(WHOLE)/hdr.spice
 	sed -e '' $(SUPPLY_EDIT) bench/fixture.sp > $(WHOLE)/fixture.sp
 	$(if $(SUPPLY_L),grep -q '^Lsupply ' $(WHOLE)/fixture.sp)
 	{ head -n 1 build/bench/$*.sp; echo '.include hdr.spice'; \
-	  for netlist in $(CELLS); do echo ".include ../../$(NETDIR)/$$netlist.spice"; done; \
+	  for netlist in $(filter-out driver,$(CELLS)); do echo ".include ../../$(NETDIR)/$$netlist.spice"; done; \
+	  echo '.include ../../$(EXTRACTED)'; \
 	  tail -n +2 build/bench/$*.sp | sed -e 's/^set num_threads=1$$/&\n$(ALTER)/' \
 	      -e 's#^\.include \.\./\.\./bench/fixture\.sp$$#.include fixture.sp#'; } > $(WHOLE)/$*.sp
 	grep -q '^\.include fixture\.sp$$' $(WHOLE)/$*.sp
