@@ -62,7 +62,7 @@ Iprobe out 0 dc 0 ac 1
 .control
 set num_threads=1
 set rates = ( 1.165e9 1.331e9 1.498e9 )
-save v(rf) v(out) v(win) v(vdd) v(en_fast) i(vsense_coil) i(vsense_pre) i(vsense_ph1) i(vsense_en) i(vsense_mask)
+save v(rf) v(out) v(win) v(xdriver.x) v(vdd) v(en_fast) i(vsense_coil) i(vsense_pre) i(vsense_ph1) i(vsense_en) i(vsense_mask)
 set failures = 0
 
 * find the peak of the network transimpedance
@@ -96,6 +96,7 @@ foreach rate $rates
   let v_max = 1e9
   let v_min = 1e9
   let vgd_max = 1e9
+  let vds_max = 1e9
   let e_driver = 1e9
   let e_pre = 1e9
   let vdd_rest = 1e9
@@ -112,6 +113,8 @@ foreach rate $rates
   meas tran v_min min v(rf) from=$&from to=$&upto
   let vgd = v(out) - v(win)
   meas tran vgd_max max vgd
+  let vds = v(out) - v(xdriver.x)
+  meas tran vds_max max vds
   let p_driver = v(vdd)*i(vsense_coil)
   let p_pre = v(vdd)*i(vsense_pre)
   let from = t_en - 0.1n
@@ -132,7 +135,7 @@ foreach rate $rates
   meas tran q_mask integ i(vsense_mask) from=$&from to=$&upto
 
   * check and print
-  let results = vector(11)
+  let results = vector(12)
   let results[0] = v_max
   let results[1] = v_min
   let results[2] = vgd_max
@@ -144,6 +147,7 @@ foreach rate $rates
   let results[8] = q_ph1
   let results[9] = q_en
   let results[10] = q_mask
+  let results[11] = vds_max
   if vecmax(results) > 1e8
     set failures = 1
     echo "ring rate $rate Hz: a measure failed"
@@ -156,7 +160,7 @@ foreach rate $rates
   let c_ph_ff = q_ph1/vdd_rest*1e15
   let c_en_ff = q_en/vdd_rest*1e15
   let c_mask_ff = q_mask/vdd_rest*1e15
-  echo "ring rate $rate Hz: vpp $&vpp V, vgd_max $&vgd_max V, driver $&e_driver_pj pJ, predriver $&e_pre_pj pJ, droop $&droop_mv mV, window $&t_window_ps ps, ph1 load $&c_ph_ff fF, en_fast load $&c_en_ff fF, mask load $&c_mask_ff fF"
+  echo "ring rate $rate Hz: vpp $&vpp V, vgd_max $&vgd_max V, vds_max $&vds_max V, driver $&e_driver_pj pJ, predriver $&e_pre_pj pJ, droop $&droop_mv mV, window $&t_window_ps ps, ph1 load $&c_ph_ff fF, en_fast load $&c_en_ff fF, mask load $&c_mask_ff fF"
 
   * spectrum of the burst
   let spectrum_in = v(rf)
