@@ -6,9 +6,9 @@ XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
 CORNER ?= typical
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist benches run test signoff clean driver-block block-oneshot block-mask_window block-latency mask-window dco-range dco-pushing longest-burst crossings
+.PHONY: all netlist benches layout layout-png run test signoff clean driver-block block-oneshot block-mask_window block-latency mask-window dco-range dco-pushing dco-plates longest-burst supply-inductance crossings
 
-all: netlist benches
+all: netlist benches layout
 
 netlist: $(CELLS:%=$(NETDIR)/%.spice)
 
@@ -25,15 +25,37 @@ $(NETDIR)/%.spice: xschem/%.sch
 benches:
 	tclsh tools/benches.tcl
 
+# Draw the driver with the PDK's MOS generator into build/layout
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: build/layout/driver.gds
+build/layout/driver.gds: layout/driver.tcl
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && $(MAGIC) ../../layout/driver.tcl < /dev/null > magic.log 2>&1 || { tail -n 20 magic.log; exit 1; }
+	@grep '^driver:' build/layout/magic.log && grep -q 'wrote driver.mag and driver.gds' build/layout/magic.log || { tail -n 20 build/layout/magic.log; echo 'layout/driver.tcl did not finish'; exit 1; }
+	@test -s build/layout/driver.mag
+
+# Picture the drawn driver for the documentation
+PYTHON_EXE ?= python3
+layout-png: build/layout/driver.gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) tools/layout_png.py $< doc/driver_layout.png 1200
+
 # Measurement tests, then sign-off on every configuration
 test: all
 	tclsh tests/run.tcl
 	$(MAKE) --no-print-directory signoff
 
+# The configurations run side by side, so that the drawn driver's benches fill the
+# cores that the longest transmitter benches leave idle.
 signoff: all
-	@status=0; for config in $(CONFIGS); do \
-	    signoff run $$config 2>&1 | tee build/signoff.log; \
-	    tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
+	@for config in $(CONFIGS); do \
+	    echo "signoff run $$config: started, log in build/signoff-$$(basename $$config .toml).log"; \
+	    signoff run $$config > build/signoff-$$(basename $$config .toml).log 2>&1 & \
+	done; wait; \
+	status=0; for config in $(CONFIGS); do \
+	    log=build/signoff-$$(basename $$config .toml).log; \
+	    echo; echo "== signoff run $$config"; cat $$log; \
+	    tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
 	done; \
 	echo; echo "signoff/pending:"; cat signoff/pending; \
 	echo; tclsh tools/bench_seconds.tcl; \
@@ -56,7 +78,20 @@ dco-range dco-pushing: dco-%: $(NETDIR)/dco_ring.spice $(NETDIR)/dco_caps.spice 
 	tclsh tools/corner_header.tcl $(CORNER) > build/dco-$*-$(CORNER)/hdr.spice
 	cp bench/blocks/dco_$*.sp build/dco-$*-$(CORNER)/
 	cd build/dco-$*-$(CORNER) && PDK=ihp-sg13g2 ngspice -b dco_$*.sp > dco_$*.log 2>&1
+	@! grep '^Error' build/dco-$*-$(CORNER)/dco_$*.log
 	@grep -E '^(carrier|failed_cases|idle_|burst_energy|code|pushing|fine_step)' build/dco-$*-$(CORNER)/dco_$*.log
+
+# Block run of the DCO's off capacitor plates over a short and a long sleep
+# The deck quits with status 1 on a failed measure, so the figures are printed before the status is checked.
+dco-plates: $(NETDIR)/dco_ring.spice $(NETDIR)/dco_caps.spice $(NETDIR)/dco_dac.spice $(NETDIR)/predriver.spice $(NETDIR)/decap.spice
+	@mkdir -p build/dco-plates-$(CORNER)
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/dco-plates-$(CORNER)/
+	tclsh tools/corner_header.tcl $(CORNER) > build/dco-plates-$(CORNER)/hdr.spice
+	cp bench/blocks/dco_plates.sp build/dco-plates-$(CORNER)/
+	cd build/dco-plates-$(CORNER) && { PDK=ihp-sg13g2 ngspice -b dco_plates.sp > dco_plates.log 2>&1; echo $$? > status; }
+	@grep -E '^([a-z_0-9]+ = |[a-z_0-9 ]+ failed$$)' build/dco-plates-$(CORNER)/dco_plates.log || true
+	@test "$$(cat build/dco-plates-$(CORNER)/status)" = 0 || { echo "dco_plates: ngspice exited with status $$(cat build/dco-plates-$(CORNER)/status)"; exit 1; }
+	@grep -q '^failed_measures = 0$$' build/dco-plates-$(CORNER)/dco_plates.log || { echo 'dco_plates: run incomplete or a measure failed'; exit 1; }
 
 # Run one block deck at CORNER in its own folder
 BLOCKDIR := build/blocks
@@ -77,15 +112,21 @@ mask-window:
 	for c in slow slow_cold typical; do $(MAKE) block-mask_window CORNER=$$c || exit 1; done
 
 # One whole-transmitter bench outside sign-off, at any corner of tools/corner_header.tcl
-# ALTER adds a control line after the thread setting, SUFFIX names the run folder.
+# ALTER adds a control line after the thread setting, SUFFIX names the run folder,
+# and SUPPLY_L puts an inductor in series with the supply's 0.5 ohm.
 WHOLE = build/whole-$*-$(CORNER)$(SUFFIX)
+SUPPLY_EDIT = $(if $(SUPPLY_L),-e 's/^Rsupply vsupply vdd 0.5$$/Rsupply vsupply vsupply_l 0.5\nLsupply vsupply_l vdd $(SUPPLY_L)/')
 whole-%: all
 	@mkdir -p $(WHOLE)
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(WHOLE)/
 	tclsh tools/corner_header.tcl $(CORNER) > $(WHOLE)/hdr.spice
+	sed -e '' $(SUPPLY_EDIT) bench/fixture.sp > $(WHOLE)/fixture.sp
+	$(if $(SUPPLY_L),grep -q '^Lsupply ' $(WHOLE)/fixture.sp)
 	{ head -n 1 build/bench/$*.sp; echo '.include hdr.spice'; \
 	  for netlist in $(CELLS); do echo ".include ../../$(NETDIR)/$$netlist.spice"; done; \
-	  tail -n +2 build/bench/$*.sp | sed 's/^set num_threads=1$$/&\n$(ALTER)/'; } > $(WHOLE)/$*.sp
+	  tail -n +2 build/bench/$*.sp | sed -e 's/^set num_threads=1$$/&\n$(ALTER)/' \
+	      -e 's#^\.include \.\./\.\./bench/fixture\.sp$$#.include fixture.sp#'; } > $(WHOLE)/$*.sp
+	grep -q '^\.include fixture\.sp$$' $(WHOLE)/$*.sp
 	cd $(WHOLE) && PDK=ihp-sg13g2 ngspice -b $*.sp > $*.log 2>&1
 	@! grep '^Error' $(WHOLE)/$*.log
 	@grep -E '^[a-z_0-9]+ = ' $(WHOLE)/$*.log
@@ -94,7 +135,13 @@ whole-%: all
 longest-burst:
 	$(MAKE) --no-print-directory whole-chan3494 ALTER='alterparam mwcode = 3' SUFFIX=-mw11
 
-# Whole transmitter on the default codes, with a plot of the burst
+# chan3994 with 1 nH in series with the supply's 0.5 ohm
+supply-inductance:
+	for corner in typical slow; do \
+	    $(MAKE) --no-print-directory whole-chan3994 CORNER=$$corner SUPPLY_L=1n SUFFIX=-1nH || exit 1; \
+	done
+
+# Whole transmitter on the 3994 MHz code that the search finds, with a plot of the burst
 run:
 	@python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install --quiet matplotlib numpy
 	$(MAKE) --no-print-directory whole-show
