@@ -116,3 +116,67 @@ Block run printing
 ------------------
 
 The block targets printed a deck's log from its first line that held "results" onward. bench/blocks/mask_window.sp printed no such line, so `make mask-window` failed after a good simulation. The targets now print the lines that a block deck writes as figures (``name = value``, or lines that begin with the deck's name), and fail when there are none.
+
+Driver stress at the fast corner
+--------------------------------
+
+At the fast corner the cascode's drain-source voltage (vds_max, out minus x) exceeds the project's 1.65 V, while its gate-drain voltage (vgd_max, out minus win) stays below it. Three ways of limiting the drive at fast were tried, and none of them met the stress limit while keeping the swing at slow, so the driver and predriver are unchanged. In the whole transmitter (``make whole-chanNNNN CORNER=fast``, worse of both data edges, driver schematic without wire loads) the unchanged design gives vds_max of 1.91, 1.89 and 1.74 V on the 3494, 3994 and 4493 MHz codes.
+
+The runs used bench/blocks/driver.sp with vds_max added, on the schematic netlists with the driver's estimated wire loads, before the merge that removed those loads. The unchanged design was run by ``make driver-block`` at each corner, at the revision that added vds_max to the deck. The variants were written as SPICE netlists by a small generator outside the repository and simulated with the same deck, one corner per ngspice run. The generator was not kept. All energies are per burst, and vpp is the load swing across 50 ohm. A cell with three figures lists the 3494, 3994 and 4493 MHz ring rates in that order, and a cell with one figure holds for all three. The fast and slow runs of attempts 1 and 2 wrote the 240 um header with 60 fingers instead of 48.
+
+=======================  =========  ===================  ===================  ===================  ===================
+design                   corner     vpp (V)              vgd_max (V)          vds_max (V)          driver + predriver
+                                                                                                   at 3994 (pJ)
+=======================  =========  ===================  ===================  ===================  ===================
+unchanged                fast       1.514 1.636 1.594    1.62 1.50 1.42       2.05 1.92 1.84       23.6 + 8.4
+unchanged                slow       0.545 0.554 0.504    1.15                 1.04                 8.0 + 4.4
+unchanged                typical    1.034 1.114 1.077    1.26                 1.48 1.41 1.32       15.9 + 6.2
+unchanged                slow_cold  0.585 0.599 0.557    1.16                 1.06                 7.8 + 4.4
+=======================  =========  ===================  ===================  ===================  ===================
+
+The waveforms at fast explain the limit. The stack acts as a switch there, so out falls to 0.2 to 0.4 V in each slice window and the coil current ramps by about 0.4 mA/ps for the whole overlap of the two g nets, to about 34 mA on the 3494 code. When the window closes, out rises to 2.96 V. The shared node x then rests at win minus a threshold (0.91 V against 1.34 V), so vds_max is vgd_max plus about 0.43 V, and vds_max is the binding limit. Even the first slice pulse of a burst, with the coil current starting from zero, carries out to 2.84 V. At slow the current is set by the g edges instead, which take about as long as a window there. The slow swing is very sensitive to the time at which the lower gate rises. 40 ps of delay on the g rise cost 27% of the swing on the 3494 code.
+
+Attempt 1 bounded each window from the next phase. A third input e_k on each NAND turned the upper gate g_k off a fixed delay after ph_k+1 rose. e_k was an inverter of ph_k+1 with a weak pull-down, and a PMOS on e_k pulled the NAND output up. The series device for e_k (6 um) slowed the g rise at slow, so it alone cost 27%, 19% and 14% of the slow swing with e_k held high. A 0.3 um pull-down left the slow swing at that level and cut vds_max at fast only on the 4493 code. A 0.6 um pull-down met the limit at fast on the 3994 and 4493 codes but also cut the slow windows. A plain gate delay changes by only 2.2 to 2.9 times from fast to slow, and a window of about 70 ps at fast needs a bound that never acts at slow.
+
+===============  =======  ===================  ===================  ===================  ===================
+pull-down of e   corner   vpp (V)              vgd_max (V)          vds_max (V)          driver + predriver
+                                                                                         at 3994 (pJ)
+===============  =======  ===================  ===================  ===================  ===================
+0.3 um           fast     1.302 1.279 1.322    1.44 1.38 1.38       1.85 1.66 1.50
+0.3 um           slow     0.388 0.432 0.418    1.14                 1.04
+0.6 um           fast     1.079 1.016 1.074    1.38                 1.58 1.42 1.27
+0.6 um           slow     0.279 0.257 0.212    1.14                 1.04
+0.6 um           typical  0.640 0.630 0.591    1.26                 1.15                 5.7 + 6.1
+===============  =======  ===================  ===================  ===================  ===================
+
+Attempt 2 let win follow out. With a narrower window PMOS (Mwqb), win is held less firmly and the cascodes' gate-drain capacitance lifts it when out rises, so x is lifted too and vds_max falls. The same coupling pulls win down while out is low, which cuts the slice current at every corner. A 12 um PMOS cut vds_max at fast by 0.33 V but cost 17% to 23% of the slow swing, and 8 um cost 25% to 28%. The window also rises later after en_fast (219 ps at slow with 12 um). A lower level of win (an ideal source of 1.00 V or 1.10 V behind the window PMOS) cut the swing at fast but hardly vds_max (1.99 V and 2.06 V on the 3494 code), because x falls with win.
+
+=========  =======  ===================  ===================  ===================  ===================
+Mwqb       corner   vpp (V)              vgd_max (V)          vds_max (V)          driver + predriver
+                                                                                   at 3994 (pJ)
+=========  =======  ===================  ===================  ===================  ===================
+12 um      fast     1.335 1.322 1.310    1.38 1.36 1.36       1.72 1.63 1.52
+12 um      slow     0.450 0.438 0.390    1.11                 1.03
+12 um      typical  0.841 0.857 0.804    1.23                 1.15                 13.3 + 6.2
+8 um       slow     0.411 0.400 0.363    1.11                 1.03
+4 um       fast     0.971 0.961 0.917    1.36                 1.27
+=========  =======  ===================  ===================  ===================  ===================
+
+Attempt 3 made the bound depend on the supply. Its delay came from an NMOS switch over a diode-connected NMOS, which splits VDD between two gate-source voltages. In a DC run of one such 1 um pair with the switch gate at VDD, it draws 34.5 uA at fast, 13.2 uA at typical, 4.2 uA at slow and 1.1 uA at slow_cold, against 654, 400, 222 and 231 uA for a plain device. With a 6 um series device the slow swing fell as in attempt 1. The series device was then widened to 24 um, with a 5.5 um phase device and an 18 to 20 um g pull-down, which brought the slow swing back to within 3.4% of the unchanged design. The bound was then too late at fast. The pair's node settles a diode drop (about 0.45 V) above the rail, so it needs a restoring stage. Each stage of the path (detector, two inverters, the PMOS on the NAND output, the g fall) takes 10 to 30 ps at fast, about as long in total as the window that the bound should leave. On the first pulse the bound acted after the window had closed on its own. In the variants with a slow restoring stage, the restore came late and suppressed later pulses (driver energy at fast 4 to 11 pJ, no spectrum on the 4493 code), while the first pulse still set vds_max. The last variant took the bound from the phase through a 2 um pair and two inverters.
+
+======================================  =======  ===================  ===================  ===================  ===================
+variant                                 corner   vpp (V)              vgd_max (V)          vds_max (V)          driver + predriver
+                                                                                                                at 3994 (pJ)
+======================================  =======  ===================  ===================  ===================  ===================
+from ph_k+1, 4 um pair, 6 um series     fast     1.364 1.464 1.456    1.56 1.38 1.38       1.98 1.79 1.61
+from ph_k+1, 4 um pair, 6 um series     slow     0.404 0.456 0.438    1.14                 1.04
+from g_k+1, 12 um pair                  fast     1.390 1.489 1.490    1.60 1.44 1.38       2.02 1.87 1.76
+from g_k+1, 12 um pair                  slow     0.500 0.533 0.490    1.14                 1.04
+from g_k+1, 8 um pair, buffered         fast     1.342 1.592 1.601    1.56 1.49 1.42       2.00 1.92 1.84
+from g_k+1, 8 um pair, buffered         slow     0.543 0.546 0.487    1.14                 1.04
+from ph_k+1, 2 um pair, buffered        fast     1.516 1.644 1.627    1.62 1.52 1.45       2.06 1.95 1.87
+from ph_k+1, 2 um pair, buffered        slow     0.550 0.544 0.490    1.14                 1.04
+from ph_k+1, 2 um pair, buffered        typical  1.070 1.137 1.074    1.26                 1.48 1.44 1.38       17.6 + 6.6
+======================================  =======  ===================  ===================  ===================  ===================
+
+A bound of this kind still looks like the way to meet both the stress and the swing. It must cut every window, the first one included, to about 70 ps at fast and never act at slow. Its path from the phase edge to the g fall therefore needs far fewer stages than these variants, or a regenerative detector on the diode pair. Neither was run.

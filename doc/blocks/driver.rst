@@ -12,7 +12,7 @@ The header is gated by wn, the first stage of the window buffer, so it turns on 
 
 The phase devices of the NAND are 4 um PMOS and 4.5 um NMOS, which keeps the phase load near 15 fF. The pull-up is left weaker than the pull-down on purpose, so each g net rises early and falls late and stays high for a little more than half the ring period. At the slow corner the g edges take about as long as a slice window (111 ps on the 4493 code), and in the sizing runs equal rise and fall delays gave about a third less swing there. The cost is supply energy at typical and fast, where the edges are sharp and adjacent slices overlap.
 
-The window buffer is two stages. Two stacked 40 um NMOS on en_fast pull wn down, and wn drives the header and a 48 um window PMOS whose source is the header rail, so the header and that PMOS are the two off devices of the window pull-up in idle. A 6 um NMOS holds win low and pulls it down at STOP, which is not timed. win rises 202 ps after en_fast at slow. A wider window PMOS holds the cascode gates higher during the burst and raises the drain current, so the device is kept near the stiffness of the former stacked pair.
+The window buffer is two stages. Two stacked 40 um NMOS on en_fast pull wn down, and wn drives the header and a 56 um window PMOS whose source is the header rail, so the header and that PMOS are the two off devices of the window pull-up in idle. A 6 um NMOS holds win low and pulls it down at STOP, which is not timed. win rises 202 ps after en_fast at slow. A wider window PMOS holds the cascode gates higher during the burst and raises the drain current, so the device is kept near the stiffness of the former stacked pair.
 
 Driver
 ------
@@ -21,7 +21,7 @@ Each slice is a 72 um NMOS on g_k (upper) above a 104 um NMOS on g_k+1 (lower), 
 
 Three 64 um thin-oxide cascodes on win sit between out and one shared node x, which joins the upper drains of all three slices. The slices conduct in turn, so every current pulse sees all 192 um of cascode, and x is not charged to win minus a threshold and discharged again around each window of a slice, as it was with one cascode for each slice. Against the first cut (three separate 96 um cascodes over 104 um slices) this gives 2% more swing on the 3494 code and 9 to 11% more on the 3994 and 4493 codes at slow, for the same driver energy at typical, with less capacitance at out and on win. In idle every path from out to vss still passes through the cascode and both slice devices, all off.
 
-The driver carries estimated wire loads of 9 fF on x, 3 fF on each y node and 40 fF on out for the drain bus, coil feed and DC block bottom plate.
+Until the layout was drawn, the schematic carried estimated wire loads of 9 fF on x, 3 fF on each y node and 40 fF on out for the drain bus, coil feed and DC block bottom plate. The block-run tables below were made with them. The schematic now has none, and the whole-transmitter runs of ``make whole-chanNNNN`` below simulate it without them.
 
 Layout
 ------
@@ -75,19 +75,19 @@ The loads are the charge each input draws over its edge, divided by VDD, so they
 ==========  ==========  ========  ==========
 input       slow (fF)   typ (fF)  fast (fF)
 ==========  ==========  ========  ==========
-ph1         13 to 14    15 to 17  16 to 18
-en_fast     55          60        65
-mask        141         173       194
+ph1         13 to 15    14 to 16  16 to 18
+en_fast     107         129       142
+mask        70          76        82
 ==========  ==========  ========  ==========
 
-The MASK load is dominated by the footer and the inverter that drives the 240 um header. The mask generator's output stage must be sized for it.
+The en_fast load is dominated by the two stacked 40 um NMOS of the window buffer, and the MASK load by the footer. The ph1 load is given over the three ring rates.
 
 Block run
 ---------
 
 bench/blocks/driver.sp drives the real predriver, driver, DC block and decap from stand-in sources. Three pulse sources at a ring-rate parameter feed 4 um / 2 um inverters, which give the phases 120 degrees apart, three ring periods long, starting from the idle state (ph1 low, ph2 low, ph3 high). MASK and en_fast come from pulse sources through 16 um / 8 um inverters. Both rise 100 ps before the first ring edge. MASK falls five ring half-periods after that edge, and en_fast falls two carrier cycles later. The stand-ins run from their own ideal rail. The blocks see the bench network, which is 0.5 ohm from the supply, 2.5 nH with 6.3 ohm from vdd to out, and 80 fF with 50 ohm on rf.
 
-The deck includes hdr.spice and ../../build/netlist/{predriver,driver,dcblock,decap}.spice, and it takes the shared spectrum script through its ``*@ spectrum`` line. It loops over the ring rates 1.165, 1.331 and 1.498 GHz and prints, for each, the load's peak-to-peak voltage over the burst, vgd_max (largest out minus win over the whole run), the energy drawn through the coil and by the predriver from 0.1 ns before EN to 1.5 ns after STOP, the VDD droop, the en_fast to win delay at half VDD, the input loads and the burst's spectral peak. An AC run before the loop gives the peak of the network's transimpedance from out to rf with the driver idle. A last run of 106 ns gives idle power as the mean over the final 50 ns. A failed measure prints a line, and the run then ends with "failed measures".
+The deck includes hdr.spice and ../../build/netlist/{predriver,driver,dcblock,decap}.spice, and it takes the shared spectrum script through its ``*@ spectrum`` line. It loops over the ring rates 1.165, 1.331 and 1.498 GHz and prints, for each, the load's peak-to-peak voltage over the burst, vgd_max (largest out minus win over the whole run), vds_max (largest out minus x, the cascodes' drain-source voltage, over the whole run), the energy drawn through the coil and by the predriver from 0.1 ns before EN to 1.5 ns after STOP, the VDD droop, the en_fast to win delay at half VDD, the input loads and the burst's spectral peak. An AC run before the loop gives the peak of the network's transimpedance from out to rf with the driver idle. A last run of 106 ns gives idle power as the mean over the final 50 ns. A failed measure prints a line, and the run then ends with "failed measures".
 
 Run it at one corner with::
 
@@ -98,51 +98,51 @@ The target writes build/driver-CORNER, with the corner header, the kit's .spicei
 Results
 -------
 
-Every figure below comes from bench/blocks/driver.sp on the schematic (transistor-level) netlists in ngspice 45, at the corner named. Energies are per burst on the default burst length, and the spectral peak is that of the load voltage over the burst window.
+Every figure below comes from ``make driver-block`` at the corner named, at the revision that added vds_max to bench/blocks/driver.sp, on the schematic (transistor-level) netlists with the driver's estimated wire loads, in ngspice 45. Energies are per burst on the default burst length, and the spectral peak is that of the load voltage over the burst window. vgd and vds are vgd_max and vds_max.
 
-Typical (tt, 1.20 V, 27 C). The network peaks at 4.66 GHz with 72.8 ohm.
+Typical (tt, 1.20 V, 27 C). The network peaks at 4.68 GHz with 71.4 ohm.
 
-=========  =====  ========  ========  ===========  ==============  ==========  ===========  =============
-ring GHz   code   vpp (V)   vgd (V)   driver (pJ)  predriver (pJ)  droop (mV)  window (ps)  peak (GHz)
-=========  =====  ========  ========  ===========  ==============  ==========  ===========  =============
-1.165      3494   1.052     1.27      19.5         6.6             11.3        109          3.518
-1.331      3994   1.128     1.27      16.0         6.5             10.0        109          3.993
-1.498      4493   1.074     1.27      14.1         6.4             8.9         109          4.469
-=========  =====  ========  ========  ===========  ==============  ==========  ===========  =============
+=========  =====  ========  ========  ========  ===========  ==============  ==========  ===========  ==========
+ring GHz   code   vpp (V)   vgd (V)   vds (V)   driver (pJ)  predriver (pJ)  droop (mV)  window (ps)  peak (GHz)
+=========  =====  ========  ========  ========  ===========  ==============  ==========  ===========  ==========
+1.165      3494   1.034     1.26      1.48      19.1         6.3             11.1        106          3.518
+1.331      3994   1.114     1.26      1.41      15.9         6.2             9.8         106          3.995
+1.498      4493   1.077     1.26      1.32      14.2         6.2             8.7         106          4.472
+=========  =====  ========  ========  ========  ===========  ==============  ==========  ===========  ==========
 
-Slow (ss, 1.08 V, 85 C). The network peaks at 4.56 GHz with 69.9 ohm.
+Slow (ss, 1.08 V, 85 C). The network peaks at 4.60 GHz with 68.7 ohm.
 
-=========  =====  ========  ========  ===========  ==============  ==========  ===========  =============
-ring GHz   code   vpp (V)   vgd (V)   driver (pJ)  predriver (pJ)  droop (mV)  window (ps)  peak (GHz)
-=========  =====  ========  ========  ===========  ==============  ==========  ===========  =============
-1.165      3494   0.545     1.16      9.1          4.6             6.2         169          3.518
-1.331      3994   0.562     1.16      7.7          4.5             5.6         169          4.000
-1.498      4493   0.495     1.16      6.9          4.4             5.4         169          4.489
-=========  =====  ========  ========  ===========  ==============  ==========  ===========  =============
+=========  =====  ========  ========  ========  ===========  ==============  ==========  ===========  ==========
+ring GHz   code   vpp (V)   vgd (V)   vds (V)   driver (pJ)  predriver (pJ)  droop (mV)  window (ps)  peak (GHz)
+=========  =====  ========  ========  ========  ===========  ==============  ==========  ===========  ==========
+1.165      3494   0.545     1.15      1.04      9.4          4.5             6.1         165          3.511
+1.331      3994   0.554     1.15      1.04      8.0          4.4             5.6         165          3.991
+1.498      4493   0.504     1.15      1.04      7.2          4.3             5.3         165          4.479
+=========  =====  ========  ========  ========  ===========  ==============  ==========  ===========  ==========
 
-Slow and cold (ss, 1.08 V, -20 C). The network peaks at 4.57 GHz with 70.1 ohm.
+Slow and cold (ss, 1.08 V, -20 C). The network peaks at 4.59 GHz with 68.8 ohm.
 
-=========  =====  ========  ========  ===========  ==============  ==========  ===========  =============
-ring GHz   code   vpp (V)   vgd (V)   driver (pJ)  predriver (pJ)  droop (mV)  window (ps)  peak (GHz)
-=========  =====  ========  ========  ===========  ==============  ==========  ===========  =============
-1.165      3494   0.585     1.17      9.0          4.6             6.5         168          3.523
-1.331      3994   0.599     1.17      7.4          4.5             5.7         168          4.003
-1.498      4493   0.542     1.17      6.6          4.4             5.5         168          4.491
-=========  =====  ========  ========  ===========  ==============  ==========  ===========  =============
+=========  =====  ========  ========  ========  ===========  ==============  ==========  ===========  ==========
+ring GHz   code   vpp (V)   vgd (V)   vds (V)   driver (pJ)  predriver (pJ)  droop (mV)  window (ps)  peak (GHz)
+=========  =====  ========  ========  ========  ===========  ==============  ==========  ===========  ==========
+1.165      3494   0.585     1.16      1.06      9.3          4.5             6.4         166          3.515
+1.331      3994   0.599     1.16      1.06      7.8          4.4             5.8         166          3.994
+1.498      4493   0.557     1.16      1.06      6.9          4.3             5.5         166          4.479
+=========  =====  ========  ========  ========  ===========  ==============  ==========  ===========  ==========
 
-Fast (ff, 1.32 V, -20 C). The network peaks at 4.78 GHz with 76.1 ohm.
+Fast (ff, 1.32 V, -20 C). The network peaks at 4.79 GHz with 74.5 ohm.
 
-=========  =====  ========  ========  ===========  ==============  ==========  ===========  =============
-ring GHz   code   vpp (V)   vgd (V)   driver (pJ)  predriver (pJ)  droop (mV)  window (ps)  peak (GHz)
-=========  =====  ========  ========  ===========  ==============  ==========  ===========  =============
-1.165      3494   1.534     1.62      29.2         8.7             15.4        75           3.512
-1.331      3994   1.645     1.49      24.1         8.7             14.1        75           3.991
-1.498      4493   1.597     1.42      21.7         8.6             12.9        75           4.467
-=========  =====  ========  ========  ===========  ==============  ==========  ===========  =============
+=========  =====  ========  ========  ========  ===========  ==============  ==========  ===========  ==========
+ring GHz   code   vpp (V)   vgd (V)   vds (V)   driver (pJ)  predriver (pJ)  droop (mV)  window (ps)  peak (GHz)
+=========  =====  ========  ========  ========  ===========  ==============  ==========  ===========  ==========
+1.165      3494   1.514     1.62      2.05      28.8         8.4             15.3        72           3.515
+1.331      3994   1.636     1.50      1.92      23.6         8.4             14.0        72           3.995
+1.498      4493   1.594     1.42      1.84      21.3         8.3             12.9        72           4.472
+=========  =====  ========  ========  ========  ===========  ==============  ==========  ===========  ==========
 
-The largest vgd_max at fast comes during the burst on the 3494 code. At the fast corner the adjacent g nets overlap for most of each 143 ps window, so the stack holds out near 0.2 V, the coil current builds, and out rises to about 3 V when the window closes, while win is lifted above VDD by the cascodes' gate-drain capacitance. It stays under 1.65 V by 33 mV. The -10 dB bandwidth of the burst is 640 to 970 MHz, and the larger spectral line at a third or two thirds of the peak is 18 to 26 dB down at these four corners, with the weakest case at slow on the 4493 code.
+At slow and slow_cold vgd_max and vds_max come at the start or the end of the burst, so they are the same on every code. At fast they come during the burst and are largest on the 3494 code. The stack acts as a switch there and holds out near 0.2 V while the coil current ramps for the whole overlap of the two g nets, to about 34 mA. When the window closes, out rises to 2.96 V. The shared node x then rests at win minus a threshold, 0.91 V against 1.34 V, so vds_max exceeds vgd_max by about 0.43 V and is above the project's 1.65 V on every code at fast. The -10 dB bandwidth of the burst is 640 to 950 MHz, and the larger spectral line at a third or two thirds of the peak is 20 to 26 dB down at these four corners, with the weakest case at slow on the 4493 code.
 
-Idle power, taken about 50 to 100 ns after STOP, is under 0.001 uW for the driver at every corner (0.0003 uW at typical) and 0.147 uW for the predriver at typical. It falls slowly after a burst, because the stack midpoints (the header and footer rails and the window buffer's stack nodes) are kicked beyond the rails by their gates' coupling when the burst ends and then relax through subthreshold current. At typical the predriver drew 225 nA 40 ns after STOP, 94 nA after 100 ns and 50 nA after 200 ns, so a bench that reads idle power sooner after a burst reads more.
+Idle power, taken about 50 to 100 ns after STOP, is under 0.001 uW for the driver at every corner (0.0003 uW at typical) and 0.135 uW for the predriver at typical. It falls slowly after a burst, because the stack midpoints (the header and footer rails and the window buffer's stack nodes) are kicked beyond the rails by their gates' coupling when the burst ends and then relax through subthreshold current. At typical the predriver drew 225 nA 40 ns after STOP, 94 nA after 100 ns and 50 nA after 200 ns, so a bench that reads idle power sooner after a burst reads more.
 
 The whole transmitter was run with this driver by ``signoff sim signoff/doorpulse.toml BENCH --corner CORNER`` on the schematics.
 
@@ -155,7 +155,18 @@ chan3494    slow_cold   0.536     1.15         1.26          587
 chan3994    fast        0.997     1.39         0.55          807
 ==========  ==========  ========  ===========  ============  ==========
 
-The chan3994 run at fast missed its frequency by 637 MHz (330 to 1064 MHz over its five mismatch samples), so its row is not a figure for the 3994 code (see below).
+The chan3994 run at fast missed its frequency by 637 MHz (330 to 1064 MHz over its five mismatch samples), so its row is not a figure for the 3994 code (see below). These runs predate the 56 um window PMOS. With it, chan3494 at slow gave 0.497 V (design notes, Joining the front end and the driver).
+
+The cascode stress in the whole transmitter was run by ``make whole-chanNNNN CORNER=CORNER``, with the chan benches that print vds_max and take the worse of a rising and a falling data edge. These runs simulate the driver's schematic without wire loads.
+
+==========  ==========  ========  ========  ========  ============  ===========
+bench       corner      vpp (V)   vgd (V)   vds (V)   t_half (ns)   error (MHz)
+==========  ==========  ========  ========  ========  ============  ===========
+chan3494    fast        1.304     1.47      1.91      0.596         15.6
+chan3994    fast        1.319     1.46      1.89      0.587         9.4
+chan4493    fast        1.480     1.36      1.74      0.578         14.2
+chan3494    typical     0.883     1.25      1.40      0.809         3.6
+==========  ==========  ========  ========  ========  ============  ===========
 
 The prf bench at typical gives 27.9 pJ a burst (0.279 mW at 10 Mpulse/s) for the whole transmitter.
 
@@ -164,9 +175,10 @@ The corner crossings (ff at 1.08 V and 85 C, ss at 1.32 V and -20 C, typical tra
 Targets not met
 ---------------
 
-* The load swing at slow is 0.506 V on the 3494 code and 0.513 V on the 4493 code in the whole transmitter, above the specification's 0.5 V but short of the 0.53 V that leaves room for the extracted driver. The driver's supply energy at typical (16.0 pJ against 16.1 pJ) and vgd_max at fast on the 3494 code (1.62 V) both sit at their limits, so neither a wider slice nor a higher drain load fits. The slice current at slow is set by the g edges, which take about as long as the slice window there.
+* vds_max at fast is 1.91, 1.89 and 1.74 V on the 3494, 3994 and 4493 codes in the whole transmitter, above the project's 1.65 V, while vgd_max stays below it. Three ways of limiting the drive at fast were run, and each lost too much swing at slow or left vds_max above the limit (design notes, Driver stress at the fast corner).
+* The load swing at slow is 0.506 V on the 3494 code and 0.513 V on the 4493 code in the whole transmitter, above the specification's 0.5 V but short of the 0.53 V that leaves room for the extracted driver. The driver's supply energy at typical and vgd_max at fast on the 3494 code (1.62 V) both sit at their limits, so neither a wider slice nor a higher drain load fits. The slice current at slow is set by the g edges, which take about as long as the slice window there.
 * chan3994 at fast settles on a wrong code. At f = 128 every capacitor band puts the carrier above 5 GHz at fast, and the coarse step of the code search got no measurable spectrum from bands 2 to 4 (a -10 dB edge above 6 GHz), so it chose band 0 and ended 637 MHz from the channel. The network peak at fast moved from 4.53 GHz to 4.78 GHz with the narrower cascodes, which by an estimate of the network alone raises its gain from 5.5 to 6 GHz by about 8%. That may be why the coarse step now fails, but the search has not been rerun with the old network to confirm it. About 45 fF of MIM at out would put the peak back near 4.53 GHz, at about 2 to 3% of the slow swing on the 4493 code. This has not been run.
-* At typical on the 3994 code the driver draws 16.0 pJ against its 12 pJ line and the predriver 6.5 pJ against its 4 pJ line. The driver is sized for the slow corner, where the load swing is about half of typical.
-* The window follows en_fast in 169 ps at slow against 150 ps. In this bench it is still up before the first slice current, which at slow starts about 300 ps after en_fast.
-* The phase load is 15 to 17 fF at typical, slightly over 15 fF.
+* At typical on the 3994 code the driver draws 15.9 pJ against its 12 pJ line and the predriver 6.2 pJ against its 4 pJ line. The driver is sized for the slow corner, where the load swing is about half of typical.
+* The window follows en_fast in 165 ps at slow against 150 ps. In this bench it is still up before the first slice current, which at slow starts about 300 ps after en_fast.
+* The phase load is 14 to 16 fF at typical, slightly over 15 fF.
 * At slow the first slice pulse (g3 with g1) is weak. ph3 rests high, so g3 rises on MASK alone, and the path through the footer and the header does not bring g3 fully high before ph3 falls a sixth of a ring period after the first ring edge. g3 reaches about 0.5 V, so the burst at slow starts about one carrier cycle late unless MASK arrives earlier than 100 ps before the first ring edge.
