@@ -40,6 +40,12 @@ PYTHON_EXE ?= python3
 layout-png: build/layout/driver.gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) tools/layout_png.py $< doc/driver_layout.png 1200
 
+# Extract the drawn driver as sign-off simulates it
+EXTRACTED := build/extracted/driver.spice
+$(EXTRACTED): build/layout/driver.gds $(NETDIR)/driver.spice
+	signoff extract signoff/driver.toml driver
+	@grep -q '^\.subckt driver ' $@
+
 # Measurement tests, then sign-off on every configuration
 test: all
 	tclsh tests/run.tcl
@@ -62,7 +68,7 @@ signoff: all
 	exit $$status
 
 # Block run of the predriver, driver, DC block and decap
-driver-block: $(NETDIR)/predriver.spice $(NETDIR)/driver.spice $(NETDIR)/dcblock.spice $(NETDIR)/decap.spice
+driver-block: $(NETDIR)/predriver.spice $(EXTRACTED) $(NETDIR)/dcblock.spice $(NETDIR)/decap.spice
 	@mkdir -p build/driver-$(CORNER)
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/driver-$(CORNER)/
 	tclsh tools/corner_header.tcl $(CORNER) > build/driver-$(CORNER)/hdr.spice
@@ -97,7 +103,7 @@ dco-plates: $(NETDIR)/dco_ring.spice $(NETDIR)/dco_caps.spice $(NETDIR)/dco_dac.
 BLOCKDIR := build/blocks
 block-oneshot: $(NETDIR)/oneshot.spice
 block-mask_window: $(NETDIR)/mask_generator.spice $(NETDIR)/predriver.spice
-block-latency: $(CELLS:%=$(NETDIR)/%.spice)
+block-latency: $(CELLS:%=$(NETDIR)/%.spice) $(EXTRACTED)
 block-oneshot block-mask_window block-latency: block-%: bench/blocks/%.sp
 	@mkdir -p $(BLOCKDIR)/$(CORNER)
 	tclsh tools/corner_header.tcl $(CORNER) > $(BLOCKDIR)/$(CORNER)/hdr.spice
@@ -110,12 +116,6 @@ block-oneshot block-mask_window block-latency: block-%: bench/blocks/%.sp
 # Window and STOP at the corners of the review
 mask-window:
 	for c in slow slow_cold typical; do $(MAKE) block-mask_window CORNER=$$c || exit 1; done
-
-# Extract the drawn driver as sign-off simulates it
-EXTRACTED := build/extracted/driver.spice
-$(EXTRACTED): build/layout/driver.gds $(NETDIR)/driver.spice
-	signoff extract signoff/driver.toml driver
-	@grep -q '^\.subckt driver ' $@
 
 # One whole-transmitter bench outside sign-off, at any corner of tools/corner_header.tcl
 # The driver is its extraction. ALTER adds a control line after the thread setting,

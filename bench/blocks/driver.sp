@@ -2,7 +2,7 @@ Predriver, driver, DC block and decap block run
 
 .include hdr.spice
 .include ../../build/netlist/predriver.spice
-.include ../../build/netlist/driver.spice
+.include ../../build/extracted/driver.spice
 .include ../../build/netlist/dcblock.spice
 .include ../../build/netlist/decap.spice
 

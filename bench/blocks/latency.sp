@@ -6,7 +6,7 @@
 .include ../../netlist/dco_dac.spice
 .include ../../netlist/mask_generator.spice
 .include ../../netlist/predriver.spice
-.include ../../netlist/driver.spice
+.include ../../extracted/driver.spice
 .include ../../netlist/dcblock.spice
 .include ../../netlist/decap.spice
 .include ../../../bench/fixture.sp

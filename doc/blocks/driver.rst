@@ -21,7 +21,7 @@ Each slice is a 72 um NMOS on g_k (upper) above a 104 um NMOS on g_k+1 (lower), 
 
 Three 64 um thin-oxide cascodes on win sit between out and one shared node x, which joins the upper drains of all three slices. The slices conduct in turn, so every current pulse sees all 192 um of cascode, and x is not charged to win minus a threshold and discharged again around each window of a slice, as it was with one cascode for each slice. Against the first cut (three separate 96 um cascodes over 104 um slices) this gives 2% more swing on the 3494 code and 9 to 11% more on the 3994 and 4493 codes at slow, for the same driver energy at typical, with less capacitance at out and on win. In idle every path from out to vss still passes through the cascode and both slice devices, all off.
 
-Until the layout was drawn, the schematic carried estimated wire loads of 9 fF on x, 3 fF on each y node and 40 fF on out for the drain bus, coil feed and DC block bottom plate. The block-run tables below were made with them. The schematic now has none, and the whole-transmitter runs of ``make whole-chanNNNN`` below simulate it without them.
+Until the layout was drawn, the schematic carried estimated wire loads of 9 fF on x, 3 fF on each y node and 40 fF on out for the drain bus, coil feed and DC block bottom plate. The block-run tables below were made with them. The schematic now has none. The runs recorded below as made without wire loads simulated that bare schematic. ``make driver-block``, ``make block-latency`` and ``make whole-BENCH`` now simulate the extraction (build/extracted/driver.spice, from ``signoff extract``), as sign-off does.
 
 Layout
 ------
@@ -87,7 +87,7 @@ Block run
 
 bench/blocks/driver.sp drives the real predriver, driver, DC block and decap from stand-in sources. Three pulse sources at a ring-rate parameter feed 4 um / 2 um inverters, which give the phases 120 degrees apart, three ring periods long, starting from the idle state (ph1 low, ph2 low, ph3 high). MASK and en_fast come from pulse sources through 16 um / 8 um inverters. Both rise 100 ps before the first ring edge. MASK falls five ring half-periods after that edge, and en_fast falls two carrier cycles later. The stand-ins run from their own ideal rail. The blocks see the bench network, which is 0.5 ohm from the supply, 2.5 nH with 6.3 ohm from vdd to out, and 80 fF with 50 ohm on rf.
 
-The deck includes hdr.spice and ../../build/netlist/{predriver,driver,dcblock,decap}.spice, and it takes the shared spectrum script through its ``*@ spectrum`` line. It loops over the ring rates 1.165, 1.331 and 1.498 GHz and prints, for each, the load's peak-to-peak voltage over the burst, vgd_max (largest out minus win over the whole run), vds_max (largest out minus x, the cascodes' drain-source voltage, over the whole run), the energy drawn through the coil and by the predriver from 0.1 ns before EN to 1.5 ns after STOP, the VDD droop, the en_fast to win delay at half VDD, the input loads and the burst's spectral peak. An AC run before the loop gives the peak of the network's transimpedance from out to rf with the driver idle. A last run of 106 ns gives idle power as the mean over the final 50 ns. A failed measure prints a line, and the run then ends with "failed measures".
+The deck includes hdr.spice, ../../build/netlist/{predriver,dcblock,decap}.spice and the driver's extraction ../../build/extracted/driver.spice, and it takes the shared spectrum script through its ``*@ spectrum`` line. It loops over the ring rates 1.165, 1.331 and 1.498 GHz and prints, for each, the load's peak-to-peak voltage over the burst, vgd_max (largest out minus win over the whole run), vds_max (largest out minus x, the cascodes' drain-source voltage, over the whole run), the energy drawn through the coil and by the predriver from 0.1 ns before EN to 1.5 ns after STOP, the VDD droop, the en_fast to win delay at half VDD, the input loads and the burst's spectral peak. An AC run before the loop gives the peak of the network's transimpedance from out to rf with the driver idle. A last run of 106 ns gives idle power as the mean over the final 50 ns. A failed measure prints a line, and the run then ends with "failed measures".
 
 Run it at one corner with::
 
