@@ -75,7 +75,7 @@ The plan was reviewed before design work began. Each finding below has the case 
    * - R13
      - chan3494 at fast: out reaches 2.80 V, with 1.90 V from drain to source across the cascode, while vgd_max reads 1.47 V
      - cascode drain-source near the kit's breakdown
-     - the chan benches print vds_max (largest out minus the cascode source x) beside vgd_max, and the drain_stress rows hold it to 1.65 V. The driver repair is in doc/design_notes.rst (Driver stress at the fast corner)
+     - the chan benches print vds_max (largest out minus the cascode source x) beside vgd_max, and the drain_stress rows hold it to 1.65 V. Not yet achieved: three recorded ways of bounding the drive at fast (doc/design_notes.rst, Driver stress at the fast corner) each lost the slow swing or missed the limit, so the driver is drawn unchanged and the drain_stress rows stay pending with their figures
      - drain_stress_3494, drain_stress_3994 and drain_stress_4493 at every corner, tests/cases/burst_rising.sp and burst_falling.sp
    * - R14
      - the ripple bench computed each phase's operating point at the ripple's value at t = 0, so the DAC bias started away from its steady state by up to 4.5 mV
