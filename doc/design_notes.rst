@@ -180,3 +180,10 @@ from ph_k+1, 2 um pair, buffered        typical  1.070 1.137 1.074    1.26      
 ======================================  =======  ===================  ===================  ===================  ===================
 
 A bound of this kind still looks like the way to meet both the stress and the swing. It must cut every window, the first one included, to about 70 ps at fast and never act at slow. Its path from the phase edge to the g fall therefore needs far fewer stages than these variants, or a regenerative detector on the diode pair. Neither was run.
+
+Swing at slow with the extracted driver
+---------------------------------------
+
+The drawn driver carries 335 fF of wiring (driver.wiring_fF) against the 58 fF that the schematic estimated, and in the whole transmitter at slow the swing fell from 0.497 to 0.477 V on the 3494 MHz code and from 0.513 to 0.484 V on the 4493 MHz code (both below 0.5 V), and from 0.562 to 0.544 V on the 3994 MHz code. In ``make driver-block CORNER=slow`` with parts of the extraction removed, the g nets' wiring (about 25 fF each) accounted for 3 to 5% of the slow swing, the y nodes' for under 1%, and the capacitance at out and x only moved gain between the codes.
+
+One change was run in the whole transmitter at slow. The predriver's g-net and win wire estimates (20 fF and 25 fF) were cut to 8 fF, because the driver's extraction now holds the route across the array, the g pull-up (Mgp) was widened from 32 to 40 um, and the DC block was cut from 18.3 to 17 um square to move the network's peak back up. The block run gave 0.537, 0.569 and 0.501 V on the three ring rates against 0.515, 0.534 and 0.481 V. The whole transmitter gave 0.491 V on the 3494 code and 0.479 V on the 4493 code, where its spur rose to -12.4 dB. The block run's stand-in phases do not show the 4493 code's response to the predriver, so the change was not kept. A 48 um Mgp, a 300 um header and a 64 um window PMOS were also tried in the block run and gave less on the 4493 rate. Both swing rows stay pending with the figures of the unchanged design.
