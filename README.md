@@ -15,46 +15,86 @@ A three-stage current-starved ring runs at a third of the carrier. A capacitor b
                                                                                    dcblock --> rf --> 50 ohm
 ```
 
+
 ## Results
 
-Every figure below comes from the transistor-level schematic netlists (xschem cells with estimated wire capacitance and the kit's junction areas) simulated in ngspice 45 by `signoff run signoff/doorpulse.toml` in the clean-clone run of `bash .ci/run` at the revision "Size the front end and the window for the real EN loads", which gave SIGNOFF OPEN with 18 of 22 specification items passed. No layout is drawn yet, so no figure comes from an extracted layout, and the real-number model is not written yet. Rows not met stand in signoff/pending with their reasons, and `make test` runs every bench at every corner and prints each figure.
+The whole-transmitter figures below come from `signoff run signoff/doorpulse.toml` in a clean-clone run of `bash .ci/run` at the revision "List the rows expected to miss with both edges and the extracted driver". The driver is simulated as its Magic extraction (capacitance only) and every other block as its xschem schematic, with the kit's junction areas and estimated wire loads. Each chan figure is the worse of a rising and a falling DATA edge on the code that the bench's own search finds. signoff's table labels these rows "on the schematic", although its run decks hold the driver's extraction. The real-number model is not written yet. The full figures are in doc/design_review.rst, doc/blocks/ and the recorded runs in doc/.
 
 | row | limit | typical | slow | slow_cold | fast |
 |---|---|---|---|---|---|
 | function (pulses for three edges) | 3 | 3 | 3 | 3 | 3 |
-| idle_power (uW) | at most 2 | 0.33 | | | |
-| average_power at 10 Mpulse/s (mW) | at most 0.3 | 0.285 (28.5 pJ a burst) | | | |
-| tuning_3494 error (MHz) | at most 50 | 2.6 | 1.4 | 0.4 | 13.6 |
-| bandwidth_3494 (MHz) | at least 500 | 641 | 573 | 572 | 1101 |
-| swing_3494 (V) | at least 0.5 | 0.90 | 0.497 | 0.53 | 1.27 |
-| latency_3494 (ns) | at most 1.0 | 0.77 | 0.98 | 0.99 | 0.57 |
-| tuning_3994 error (MHz) | at most 50 | 0.4 | 0.4 | 1.4 | 1.4 |
-| bandwidth_3994 (MHz) | at least 500 | 728 | 639 | 640 | 828 |
-| swing_3994 (V) | at least 0.5 | 1.06 | 0.56 | 0.61 | 1.33 |
-| latency_3994 (ns) | at most 1.0 | 0.76 | 0.97 | 1.07 | 0.56 |
-| tuning_4493 error (MHz) | at most 50 | 2.8 | 2.2 | 1.2 | 2.2 |
-| bandwidth_4493 (MHz) | at least 500 | 820 | 662 | 614 | 869 |
-| swing_4493 (V) | at least 0.5 | 1.06 | 0.51 | 0.56 | 1.44 |
-| latency_4493 (ns) | at most 1.0 | 0.74 | 0.95 | 0.95 | 0.46 |
-| cascode stress vgd_max (V) | at most 1.65 | 1.25 | 1.14 | 1.15 | 1.47 |
+| idle_power (uW) | at most 2 | 0.335 | | | |
+| average_power at 10 Mpulse/s (mW) | at most 0.3 | 0.281 (28.1 pJ a burst) | | | |
+| tuning_3494 error (MHz) | at most 50 | 4.6 | 0.6 | 0.4 | 14.6 |
+| bandwidth_3494 (MHz) | at least 500 | 642 | 570 | 569 | 1083 |
+| swing_3494 (V) | at least 0.5 | 0.869 | **0.477** | 0.503 | 1.231 |
+| latency_3494 (ns) | at most 1.0 | 0.817 | **1.068** | **1.080** | 0.503 |
+| tuning_3994 error (MHz) | at most 50 | 0.6 | 0.4 | 0.6 | 5.4 |
+| bandwidth_3994 (MHz) | at least 500 | 730 | 637 | 637 | 815 |
+| swing_3994 (V) | at least 0.5 | 1.006 | 0.544 | 0.595 | 1.320 |
+| latency_3994 (ns) | at most 1.0 | 0.807 | **1.138** | **1.142** | 0.591 |
+| tuning_4493 error (MHz) | at most 50 | 2.2 | 0.8 | 1.8 | 8.2 |
+| bandwidth_4493 (MHz) | at least 500 | 821 | 679 | 632 | 869 |
+| swing_4493 (V) | at least 0.5 | 1.007 | **0.484** | 0.540 | 1.388 |
+| latency_4493 (ns) | at most 1.0 | 0.792 | **1.028** | **1.039** | 0.496 |
+| ripple_pushing shift (MHz) | at most 80 | **176** | **242** | **286** | **135** |
+| cascode gate-drain vgd_max, worst code (V) | at most 1.65 | 1.243 | 1.128 | 1.137 | 1.439 |
+| cascode drain-source vds_max, 3494 / 3994 / 4493 (V) | at most 1.65 | 1.378 / 1.309 / 1.211 | 1.029 | 1.046 | **1.854 / 1.779** / 1.605 |
+| swing_extracted, drive bench on the 3994 MHz code (V) | at least 0.5 | 1.006 | 0.544 | 0.595 | 1.320 |
 
-Three rows miss. swing_3494 misses at slow by 3 mV, and latency_3994 misses at slow_cold, where the first ring phase rises about 0.5 ns after en_fast. The ripple row misses at every corner, with shifts of 178 MHz at typical, 244 at slow, 287 at slow_cold and 136 at fast against 80, because the ring's supply pushing is +5 to +11 GHz/V (doc/blocks/dco.rst). The DAC current follows the supply within a burst as specified, and the ring trials that aimed to cancel the pushing are in doc/design_notes.rst. chan3994 with five mismatch samples gives 0.6 to 4.4 MHz of error at typical. The idle bench also prints node_error_mv, 0.44 mV at typical. Each block's shortest bench also ran at the crossed corners of process, supply and temperature (doc/crossings.rst). The plot below is `make run` at typical on the default codes (C = 2, F = 128), whose spectral peak is 5.13 GHz.
+Figures in bold miss, and their rows stand in signoff/pending. The average power comes from `make whole-prf` on the same netlists after the prf bench's burst count was mended, which that sign-off run could not read. chan3994 with five mismatch samples gives 0.6 to 4.6 MHz of error at typical, and the idle bench ends with every latch and TSPC node within 0.44 mV of its preset.
+
+The drawn driver passes DRC, LVS and extraction in `signoff run signoff/driver.toml` (SIGNOFF PASS). It takes 2711 um2 and carries 335 fF of wiring capacitance, against 58 fF estimated on the schematic. The extraction lowers the swing by up to 6%:
+
+| swing (V) | typical | slow | slow_cold | fast |
+|---|---|---|---|---|
+| 3494 MHz, schematic with wire estimates, rising edge | 0.898 | 0.497 | 0.526 | 1.27 |
+| 3494 MHz, extracted driver, worse edge | 0.869 | 0.477 | 0.503 | 1.231 |
+| 3994 MHz, schematic with wire estimates, rising edge | 1.06 | 0.562 | 0.611 | 1.33 |
+| 3994 MHz, extracted driver, worse edge | 1.006 | 0.544 | 0.595 | 1.320 |
+| 4493 MHz, schematic with wire estimates, rising edge | 1.06 | 0.513 | 0.565 | 1.44 |
+| 4493 MHz, extracted driver, worse edge | 1.007 | 0.484 | 0.540 | 1.388 |
+
+The schematic rows come from the sign-off run of the previous revision, before the driver was drawn.
+
+Four groups of rows miss in this revision. The ring pushes by +5 to +11 GHz/V, so the ripple row misses at every corner (doc/blocks/dco.rst, with three ring trials in doc/design_notes.rst). At the fast corner the coil current builds over the long slice overlaps and the drain flies up to about 3 V when the window closes, so the cascode's drain-source voltage exceeds 1.65 V on the 3494 and 3994 MHz codes (three driver trials in doc/design_notes.rst, Driver stress at the fast corner). At the slow corners the falling data edge reaches half amplitude after more than 1 ns on every code, because it passes one more inverter in the oneshot, and the rising edge does too on the 3494 and 3994 MHz codes. The driver's wiring also puts the slow swing of the 3494 and 4493 MHz codes under 0.5 V.
+
+The plot below is `make run` at typical. The search put the 3994 MHz channel on C = 4, F = 100, and the burst's spectral peak is 3.994 GHz.
 
 ![burst and spectrum at typical](doc/burst_typical.png)
 
+The drawn driver, from `make layout-png`:
+
+![driver layout](doc/driver_layout.png)
+
 ## Setting up and running
 
-The tools come with the machine: ngspice 45, xschem, tclsh with tcllib, GNU make, and the IHP SG13G2 kit under `PDK_ROOT`. The project also needs `signoff`, the sign-off command installed on this machine, which runs the benches at every corner and judges each row. Only its last line SIGNOFF PASS means signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+The tools come with the machine: ngspice 45, xschem, Magic, tclsh with tcllib, GNU make, and the IHP SG13G2 kit under `PDK_ROOT`. The project also needs `signoff`, the sign-off command installed on this machine, which draws nothing itself but runs DRC, LVS and extraction on the drawn driver, runs the benches at every corner and judges each row. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-Run the whole transmitter at the typical corner on its default codes, print its figures and write a PNG of the burst and its spectrum:
+Run the whole transmitter at the typical corner, print its figures and write a PNG of the burst and its spectrum:
 
     make run
+
+The run first searches the code for the 3994 MHz channel at typical, as the chan benches do, and then sends one burst on the code that it finds (C = 4, F = 100 at this revision). It prints that code, the spectral peak, the -10 dB bandwidth, the swing, the time to half amplitude, the cascode stress and the lowest supply during the burst, and writes build/doorpulse_burst.png. The driver is simulated as its extraction and the other blocks as schematics.
 
 Run the tests and then the sign-off of every configuration in signoff/:
 
     make test
 
-`make test` netlists the xschem cells, writes the bench decks to build/bench, runs the measurement tests in tests/, then `signoff run` on each configuration, and prints signoff/pending and the seconds each bench run took. It fails on SIGNOFF FAIL or SIGNOFF ERROR.
+`make test` netlists the xschem cells, draws the driver with Magic into build/layout, writes the bench decks to build/bench, runs the measurement tests in tests/, then `signoff run` on each configuration side by side, and prints signoff/pending and the seconds each bench run took. It fails on SIGNOFF FAIL or SIGNOFF ERROR.
+
+Longer runs are make targets whose results are recorded in doc/:
+
+| target | run | record |
+|---|---|---|
+| `make whole-BENCH CORNER=c` | one whole-transmitter bench (function, idle, chan3494, chan3994, chan4493, ripple, prf, show) at any corner of tools/corner_header.tcl | |
+| `make supply-inductance` | chan3994 at typical and slow with 1 nH in the supply | doc/supply.rst |
+| `make dco-plates` | the off capacitor plates and the first carrier period after a short and a long sleep | doc/blocks/dco.rst |
+| `make dco-range`, `make dco-pushing` | the DCO's tuning range and supply pushing | doc/blocks/dco.rst |
+| `make driver-block` | predriver, extracted driver and output network from stand-in phases | doc/blocks/driver.rst |
+| `make longest-burst` | chan3494 with the longest burst | doc/design_review.rst |
+| `make crossings` | the shortest benches at the crossed corners | doc/crossings.rst |
+| `make layout`, `make layout-png` | the driver's GDS, and doc/driver_layout.png from it | doc/blocks/driver.rst |
 
 ## Files
 
@@ -62,9 +102,11 @@ Run the tests and then the sign-off of every configuration in signoff/:
 |---|---|
 | xschem/ | one leaf cell a block, with the reason for each size beside the device |
 | spice/ | the hand-written assemblies dco and doorpulse |
+| layout/driver.tcl | the Magic script that draws the driver on the kit's device generator |
 | bench/fixture.sp | the bench surroundings shared by every bench |
 | bench/src/ | bench decks, with `*@ NAME` lines where tools/benches.tcl pastes bench/NAME.ctl |
-| bench/spectrum.ctl, bench/burst.ctl, bench/search.ctl | the shared spectrum script, burst figures and code search |
-| tests/ | measurement tests on signals with known answers (tests/cases) |
-| signoff/ | the sign-off configuration, the copy of the locked limits and the pending list |
-| doc/ | design review table, design notes and block results |
+| bench/spectrum.ctl, burst.ctl, worse.ctl, search.ctl | the shared spectrum script, burst figures, worse of two edges and code search |
+| bench/blocks/ | block runs outside sign-off |
+| tests/ | measurement tests on signals with known answers (tests/cases) and the planted layout fault (tests/faults) |
+| signoff/ | the sign-off configurations, the copies of the locked limits and the pending list |
+| doc/ | design review table, design notes, block results and the recorded runs |
