@@ -81,7 +81,7 @@ The plan was reviewed before design work began. Each finding below has the case 
      - the ripple bench computed each phase's operating point at the ripple's value at t = 0, so the DAC bias started away from its steady state by up to 4.5 mV
      - ripple figures off by up to about 40 MHz
      - the ripple starts at its mean at t = 0 and the data edge moves across its period in eighths, on both edges, each against its own ripple-free peak
-     - ripple bench at every corner: 176, 242, 286 and 135 MHz at typical, slow, slow_cold and fast, against 178, 244, 287 and 136 MHz from one rising edge with the ripple started at its phase (both on the schematic, the new figures with the driver extracted)
+     - ripple bench at every corner: 176, 242, 286 and 135 MHz at typical, slow, slow_cold and fast, against 178, 244, 287 and 136 MHz from one rising edge with the ripple started at its phase (the old figures on the schematic, the new ones with the driver extracted and every other block on its schematic)
    * - R15
      - typical, C = 3: the off units' plates on ring3 and twin3 fall 0.66 and 0.70 V below VSS on the first fall of their node, then rest near 0.7 V through a 1 us sleep
      - junction forward bias, nodes not at preset

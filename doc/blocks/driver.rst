@@ -58,10 +58,10 @@ doorpulse.toml chan3994     typical     extracted              1.006     1.24   
 driver.toml drive           typical     extracted              1.006     1.24      0.765
 driver.toml drive           slow        extracted              0.544     1.13      1.078
 driver.toml drive           slow_cold   extracted              0.595     1.14      1.077
-driver.toml drive           fast        extracted              1.320     1.39      0.591
+driver.toml drive           fast        extracted              1.320     1.38      0.561
 ==========================  ==========  =====================  ========  ========  ============
 
-The extraction lowers the swing at typical by 5%. The drive bench is chan3994's deck with the netlists of the other leaf cells included, because driver.toml lists only the driver, and signoff keeps those includes. The fast row comes from the clean-clone sign-off run of the revision that lists the rows expected to miss with the extracted driver, whose drive bench also reproduced the other three rows, with the falling edge's t_half of 0.807, 1.138 and 1.142 ns at typical, slow and slow_cold.
+The extraction lowers the swing at typical by 5%. The drive bench is chan3994's deck with the netlists of the other leaf cells included, because driver.toml lists only the driver, and signoff keeps those includes. The fast row comes from the clean-clone sign-off run of the revision that lists the rows expected to miss with the extracted driver, whose drive bench also reproduced the other three rows. The table gives the rising data edge. The falling edge gives the same swing within 1 mV and a t_half of 0.807, 1.138, 1.142 and 0.591 ns at typical, slow, slow_cold and fast.
 
 DC block and decap
 ------------------
