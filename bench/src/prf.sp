@@ -27,7 +27,7 @@ let first_burst = 0
 let second_burst = 0
 meas tran first_burst max rf_magnitude from=0.5n to=10.5n
 meas tran second_burst max rf_magnitude from=100.5n to=110.5n
-let bursts = (first_burst > 0.1) + (second_burst > 0.1)
+let bursts = (first_burst gt 0.1) + (second_burst gt 0.1)
 echo bursts = $&bursts
 
 if bursts < 2
