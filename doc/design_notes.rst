@@ -18,6 +18,11 @@ Vectors across runs
 
 A vector made with ``let`` after a simulation belongs to that run's plot and is gone once the next ``tran`` makes a new plot. The first ripple bench with the data edge moved across the ripple period made its edge and stop times inside the loop, so every run after the first read an empty window and ngspice reported errors. Every vector that must outlive a run (the worse-edge figures, the edge and stop times, the ripple-free peaks) is now made before the search, in the constant plot, and only updated afterwards.
 
+Comparisons in control lines
+----------------------------
+
+ngspice reads ``>`` in a ``let`` line as an output redirect, so the prf bench's burst count, written as a sum of two comparisons with ``>``, stopped the run with "ambiguous output redirect" in the sign-off run and gave no power figure. The comparisons use ``gt`` now. ``if`` and ``while`` conditions are parsed apart and keep ``<`` and ``>``.
+
 Operating point of the whole transmitter
 ----------------------------------------
 
