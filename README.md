@@ -18,7 +18,7 @@ A three-stage current-starved ring runs at a third of the carrier. A capacitor b
 
 ## Results
 
-The whole-transmitter figures below come from `signoff run signoff/doorpulse.toml` in a clean-clone run of `bash .ci/run` at the revision "List the rows expected to miss with both edges and the extracted driver". The driver is simulated as its Magic extraction (capacitance only) and every other block as its xschem schematic, with the kit's junction areas and estimated wire loads. Each chan figure is the worse of a rising and a falling DATA edge on the code that the bench's own search finds. signoff's table labels these rows "on the schematic", although its run decks hold the driver's extraction. The real-number model is not written yet. The full figures are in doc/design_review.rst, doc/blocks/ and the recorded runs in doc/.
+The whole-transmitter figures below come from `signoff run signoff/doorpulse.toml` in a clean-clone run of `bash .ci/run` at the revision "Note the output redirect in control lines", which ended with SIGNOFF OPEN for doorpulse and SIGNOFF PASS for the drawn driver in 965 s. The driver is simulated as its Magic extraction (capacitance only) and every other block as its xschem schematic, with the kit's junction areas and estimated wire loads. Each chan figure is the worse of a rising and a falling DATA edge on the code that the bench's own search finds. signoff's table labels these rows "on the schematic", although its run decks hold the driver's extraction. The real-number model is not written yet. The full figures are in doc/design_review.rst, doc/blocks/ and the recorded runs in doc/.
 
 | row | limit | typical | slow | slow_cold | fast |
 |---|---|---|---|---|---|
@@ -42,7 +42,7 @@ The whole-transmitter figures below come from `signoff run signoff/doorpulse.tom
 | cascode drain-source vds_max, 3494 / 3994 / 4493 (V) | at most 1.65 | 1.378 / 1.309 / 1.211 | 1.029 | 1.046 | **1.854 / 1.779** / 1.605 |
 | swing_extracted, drive bench on the 3994 MHz code (V) | at least 0.5 | 1.006 | 0.544 | 0.595 | 1.320 |
 
-Figures in bold miss, and their rows stand in signoff/pending. The average power comes from `make whole-prf` on the same netlists after the prf bench's burst count was mended, which that sign-off run could not read. chan3994 with five mismatch samples gives 0.6 to 4.6 MHz of error at typical, and the idle bench ends with every latch and TSPC node within 0.44 mV of its preset.
+Figures in bold miss, and their rows stand in signoff/pending. The prf bench counted both bursts. chan3994 with five mismatch samples gives 0.6 to 4.6 MHz of error at typical, and the idle bench ends with every latch and TSPC node within 0.44 mV of its preset.
 
 The drawn driver passes DRC, LVS and extraction in `signoff run signoff/driver.toml` (SIGNOFF PASS). It takes 2711 um2 and carries 335 fF of wiring capacitance, against 58 fF estimated on the schematic. The extraction lowers the swing by up to 6%:
 
