@@ -6,7 +6,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
 CORNER ?= typical
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist benches layout layout-png run test signoff clean driver-block block-oneshot block-mask_window block-latency mask-window dco-range dco-pushing dco-plates longest-burst supply-inductance crossings
+.PHONY: all netlist benches layout layout-png run test signoff clean driver-block block-oneshot block-mask_window block-latency mask-window dco-range dco-pushing dco-plates longest-burst supply-inductance crossings model-params
 
 all: netlist benches layout
 
@@ -153,6 +153,18 @@ run:
 	@python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install --quiet matplotlib numpy
 	$(MAKE) --no-print-directory whole-show
 	python3 tools/plot_burst.py build/whole-show-$(CORNER)/burst.txt build/doorpulse_burst.png
+
+# Model parameters from the block runs at CORNER, outside sign-off
+# The run folder gets the same header and cell netlist that sign-off hands the model bench.
+MODELDIR = build/model-$(CORNER)
+model-params: all $(EXTRACTED)
+	@mkdir -p $(MODELDIR)
+	tclsh tools/corner_header.tcl $(CORNER) > $(MODELDIR)/header.spice
+	cat $(foreach cell,$(filter-out driver,$(CELLS)),$(NETDIR)/$(cell).spice) $(EXTRACTED) > $(MODELDIR)/cells.spice
+	SIGNOFF_HEADER=$(abspath $(MODELDIR))/header.spice SIGNOFF_NETLIST=$(abspath $(MODELDIR))/cells.spice \
+	SIGNOFF_DIR=$(abspath $(MODELDIR)) SIGNOFF_CORNER=$(CORNER) \
+	SIGNOFF_VDD=$$(sed -n 's/^\.param vdd=//p' $(MODELDIR)/header.spice) \
+	    tclsh tools/model_bench.tcl params
 
 # Shortest benches at the crossed corners
 CROSSINGS := ff_lv_hot ss_hv_cold tt_rwcs tt_rbcs
