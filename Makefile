@@ -6,7 +6,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
 CORNER ?= typical
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist benches layout layout-png run test signoff clean driver-block block-oneshot block-mask_window block-latency mask-window dco-range dco-pushing dco-plates longest-burst supply-inductance crossings
+.PHONY: all netlist benches layout layout-png run test signoff clean driver-block block-oneshot block-mask_window block-latency mask-window dco-range dco-pushing dco-plates longest-burst supply-inductance crossings idle-temperatures energy-by-block
 
 all: netlist benches layout
 
@@ -134,9 +134,27 @@ whole-%: all $(EXTRACTED)
 	  tail -n +2 build/bench/$*.sp | sed -e 's/^set num_threads=1$$/&\n$(ALTER)/' \
 	      -e 's#^\.include \.\./\.\./bench/fixture\.sp$$#.include fixture.sp#'; } > $(WHOLE)/$*.sp
 	grep -q '^\.include fixture\.sp$$' $(WHOLE)/$*.sp
-	cd $(WHOLE) && PDK=ihp-sg13g2 ngspice -b $*.sp > $*.log 2>&1
+	cd $(WHOLE) && { PDK=ihp-sg13g2 ngspice -b $*.sp > $*.log 2>&1 || { tail -n 5 $*.log; echo '$* at $(CORNER): ngspice failed, log in $(WHOLE)/$*.log'; exit 1; }; }
 	@! grep '^Error' $(WHOLE)/$*.log
 	@grep -E '^[a-z_0-9]+ = ' $(WHOLE)/$*.log
+
+# Top level with a zero-volt meter on each block's vdd and on iref
+METERED := build/metered/doorpulse.spice
+$(METERED): spice/doorpulse.spice tools/meter_supplies.tcl tools/paste.tcl
+	tclsh tools/meter_supplies.tcl $< $@
+whole-sleep whole-energy: $(METERED)
+
+# Supply power 130 ns and 10 us after one burst, at typical over temperature and at fast and hot
+IDLE_CORNERS := typical_cold typical typical_hot fast_hot
+idle-temperatures:
+	for corner in $(IDLE_CORNERS); do \
+	    echo "== sleep at $$corner"; \
+	    $(MAKE) --no-print-directory whole-sleep CORNER=$$corner || exit 1; \
+	done
+
+# Supply energy of each block over one burst at CORNER
+energy-by-block:
+	$(MAKE) --no-print-directory whole-energy
 
 # chan3494 with the longest burst (MW = 11)
 longest-burst:

@@ -10,6 +10,9 @@ set corners {
     ss_hv_cold {ss 1.32 -20 wcs wcs  ss}
     tt_rwcs   {tt 1.20  27 wcs  wcs  tt}
     tt_rbcs   {tt 1.20  27 bcs  bcs  tt}
+    typical_cold {tt 1.20 -20 typ typ tt}
+    typical_hot  {tt 1.20  85 typ typ tt}
+    fast_hot     {ff 1.32  85 bcs bcs ff}
 }
 
 if {[llength $argv] != 1 || ![dict exists $corners [lindex $argv 0]]} {
