@@ -20,9 +20,18 @@ reset
 * run the burst at a 50 ps TMAX and the sleep in long steps
 * The tran line gives no TMAX, so ngspice takes TSTEP as TMAX up to the stop at 130 ns.
 * ngspice derives TMAX again on resume, and nostepsizelimit then makes it TSTOP/50
-* (about 200 ns), so the 10 us of sleep take hundreds of steps instead of 200,000.
+* (about 200 ns), so the 10 us of sleep take about a hundred steps instead of 200,000.
 stop when time > 130n
 tran 50p 10.13u
+
+* stop unless the burst part ran to the stop
+* ngspice logs the stop as an error with the text of the last Newton failure that a shorter
+* step recovered ("Too many iterations without convergence"), so the log alone does not tell.
+let burst_end = time[length(time) - 1]
+if burst_end < 130e-9 or burst_end > 131e-9
+  echo "sleep failed: the burst part ended at $&burst_end s instead of the stop at 130 ns"
+  quit 1
+end
 delete all
 set nostepsizelimit
 resume
