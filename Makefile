@@ -170,8 +170,16 @@ supply-inductance:
 # Whole transmitter on the 3994 MHz code that the search finds, with a plot of the burst
 run:
 	@python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install --quiet matplotlib numpy
-	$(MAKE) --no-print-directory whole-show
-	python3 tools/plot_burst.py build/whole-show-$(CORNER)/burst.txt build/doorpulse_burst.png
+	$(MAKE) --no-print-directory whole-show3994
+	python3 tools/plot_burst.py build/whole-show3994-$(CORNER)/burst.txt build/doorpulse_burst.png
+
+# Burst and spectrum on each channel's searched code, for the datasheet
+.PHONY: bursts
+bursts:
+	@python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install --quiet matplotlib numpy
+	$(MAKE) --no-print-directory -j3 whole-show3494 whole-show3994 whole-show4493
+	python3 tools/plot_burst.py build/whole-show3494-$(CORNER)/burst.txt build/whole-show3994-$(CORNER)/burst.txt \
+	    build/whole-show4493-$(CORNER)/burst.txt doc/bursts_$(CORNER).png
 
 # Model parameters from the block runs at CORNER, outside sign-off
 # The run folder gets the same header and cell netlist that sign-off hands the model bench.
@@ -198,3 +206,8 @@ crossings:
 
 clean:
 	rm -rf build spec
+
+# Datasheet figure table from the last sign-off run in build/signoff, named by RUN
+.PHONY: datasheet-figures
+datasheet-figures:
+	tclsh tools/datasheet_figures.tcl "$(RUN)" doc/datasheet_figures.rst

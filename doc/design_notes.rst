@@ -192,3 +192,13 @@ Swing at slow with the extracted driver
 The drawn driver carries 335 fF of wiring (driver.wiring_fF) against the 58 fF that the schematic estimated, and in the whole transmitter at slow the swing fell from 0.497 to 0.477 V on the 3494 MHz code and from 0.513 to 0.484 V on the 4493 MHz code (both below 0.5 V), and from 0.562 to 0.544 V on the 3994 MHz code. In ``make driver-block CORNER=slow`` with parts of the extraction removed, the g nets' wiring (about 25 fF each) accounted for 3 to 5% of the slow swing, the y nodes' for under 1%, and the capacitance at out and x only moved gain between the codes.
 
 One change was run in the whole transmitter at slow. The predriver's g-net and win wire estimates (20 fF and 25 fF) were cut to 8 fF, because the driver's extraction now holds the route across the array, the g pull-up (Mgp) was widened from 32 to 40 um, and the DC block was cut from 18.3 to 17 um square to move the network's peak back up. The block run gave 0.537, 0.569 and 0.501 V on the three ring rates against 0.515, 0.534 and 0.481 V. The whole transmitter gave 0.491 V on the 3494 code and 0.479 V on the 4493 code, where its spur rose to -12.4 dB. The block run's stand-in phases do not show the 4493 code's response to the predriver, so the change was not kept. A 48 um Mgp, a 300 um header and a 64 um window PMOS were also tried in the block run and gave less on the 4493 rate. Both swing rows stay pending with the figures of the unchanged design.
+
+Ring law of the model
+---------------------
+
+The first model bench measured the ring period in the DCO block run from the first to the third ph1 rise after EN, as a burst of five half-periods sees it, and gave the model a constant network gain. At typical it put the model's spectral peak 2.8% below the transistors' on the 3494 MHz codes (C = 2, F = 0 and 4) and within 1.7% elsewhere. Two causes were found. The output network's peak (4.44 GHz, 3.26 GHz wide at -3 dB in the network block run) pulls the burst's spectral peak up at the low channel, and the first ring period after EN is up to 8% longer than a settled one at low tail current (65 ps at C = 2, F = 0), because the first node charges from its preset level on the starved current alone. The model now passes its drive through a band-pass of the measured centre and width, and it stretches its first ring period by a charge over the tail current, fitted from the same DCO runs, while the ring law is fitted to the settled period between the second and fourth ph1 rises. The band-pass alone moved the worst error to 2.4%, and both together to 1.4% at typical.
+
+Parallel runs of one bench
+--------------------------
+
+Two ``signoff sim`` runs of the same bench at two corners, started together in one tree, share build/signoff/doorpulse.sim.BENCH, and the second run empties it while the first is working. The first run then writes into a folder that no longer exists. Run corners of one bench one after another, or each in its own clone.

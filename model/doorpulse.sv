@@ -8,6 +8,7 @@ module doorpulse #(
     parameter real CAP_STEP = 9e-15,         // F that each coarse unit adds to a ring node
     parameter real EDGE_TIME = 200e-12,      // s of unstarved edges in a ring period, C = 0
     parameter real EDGE_STEP = 10e-12,       // s that each coarse unit adds to the unstarved edges
+    parameter real FIRST_CHARGE = 10e-15,    // C that the first ring period takes beyond a settled one
     parameter real DAC_BASE = 177e-6,        // A of one tail at F = 0
     parameter real DAC_STEP = 3.2e-6,        // A of one tail for each F step
     parameter real PUSHING = 6.65e9,         // Hz of carrier for each volt of VDD
@@ -40,6 +41,8 @@ module doorpulse #(
     real drive;
     real burst_time;
     real ring_down;
+    real first_excess;
+    real first_period;
     real spur;
     real b0, a1, a2, x1, x2, y1, y2;
     integer coarse;
@@ -47,10 +50,15 @@ module doorpulse #(
     integer half_periods;
     logic busy;
 
-    // carrier of the static codes at the present supply
+    // tail current of the DAC
+    function automatic real dac_current(input integer f, input real reference);
+        return (DAC_BASE + f * DAC_STEP) * reference / IREF_NOMINAL;
+    endfunction
+
+    // settled carrier of the static codes at the present supply
     function automatic real carrier_of(input integer c, input integer f, input real supply, input real reference);
         real current, cap, ring_period;
-        current = (DAC_BASE + f * DAC_STEP) * reference / IREF_NOMINAL;
+        current = dac_current(f, reference);
         cap = NODE_CAP + c * CAP_STEP;
         if (current <= 0.0)
             return 0.0;
@@ -96,7 +104,9 @@ module doorpulse #(
             carrier_hz = carrier_of(coarse, fine, vdd, iref);
         end
         if (busy && carrier_hz > 0.0) begin
-            window_s = half_periods * 1.5 / carrier_hz;
+            first_excess = FIRST_CHARGE / dac_current(fine, iref);
+            first_period = 3.0 / carrier_hz + first_excess;
+            window_s = half_periods * 1.5 / carrier_hz + first_excess;
             phase = 0.0;
             burst_time = 0.0;
             x1 = 0.0;
@@ -117,7 +127,10 @@ module doorpulse #(
                 rf = 0.5 * SWING * rf;
                 out = vdd - rf;
                 carrier_hz = carrier_of(coarse, fine, vdd, iref);
-                phase = phase + 2.0 * PI * carrier_hz * STEP;
+                if (burst_time < first_period)
+                    phase = phase + 2.0 * PI * carrier_hz * (first_period - first_excess) / first_period * STEP;
+                else
+                    phase = phase + 2.0 * PI * carrier_hz * STEP;
                 burst_time = burst_time + STEP;
                 #(STEP * 1e12);
             end

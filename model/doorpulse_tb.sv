@@ -7,6 +7,7 @@ module doorpulse_tb #(
     parameter real CAP_STEP = 9e-15,
     parameter real EDGE_TIME = 200e-12,
     parameter real EDGE_STEP = 10e-12,
+    parameter real FIRST_CHARGE = 10e-15,
     parameter real DAC_BASE = 177e-6,
     parameter real DAC_STEP = 3.2e-6,
     parameter real PUSHING = 6.65e9,
@@ -30,7 +31,7 @@ module doorpulse_tb #(
 
     doorpulse #(
         .RING_GAIN(RING_GAIN), .NODE_CAP(NODE_CAP), .CAP_STEP(CAP_STEP),
-        .EDGE_TIME(EDGE_TIME), .EDGE_STEP(EDGE_STEP), .DAC_BASE(DAC_BASE), .DAC_STEP(DAC_STEP),
+        .EDGE_TIME(EDGE_TIME), .EDGE_STEP(EDGE_STEP), .FIRST_CHARGE(FIRST_CHARGE), .DAC_BASE(DAC_BASE), .DAC_STEP(DAC_STEP),
         .PUSHING(PUSHING), .VDD_NOMINAL(VDD_NOMINAL), .START_DELAY(START_DELAY),
         .NETWORK_CENTRE(NETWORK_CENTRE), .NETWORK_WIDTH(NETWORK_WIDTH), .SWING(SWING), .SPUR_DB(SPUR_DB)
     ) dut (

@@ -143,11 +143,11 @@ set log [simulate dco $text]
 set samples {}
 set starts {}
 foreach line [lines_of $log ring] {
-    if {![regexp {^ring coarse (\d+) fine (\d+) period_s (\S+) start_s (\S+)$} $line -> c f period start]
-            || ![string is double -strict $period] || ![string is double -strict $start]} {
+    if {![regexp {^ring coarse (\d+) fine (\d+) period_s (\S+) first_s (\S+) start_s (\S+)$} $line -> c f period excess start]
+            || ![string is double -strict $period] || ![string is double -strict $excess] || ![string is double -strict $start]} {
         fail "ring run failed or unreadable: $line"
     }
-    lappend samples [list $c $f $period]
+    lappend samples [list $c $f $period $excess]
     lappend starts $start
 }
 if {[llength $samples] != [llength $coarse_list] * [llength $fine_list]} {
@@ -207,7 +207,7 @@ proc least_squares {rows values} {
 set rows {}
 set values {}
 foreach sample $samples {
-    lassign $sample c f period
+    lassign $sample c f period excess
     set current [expr {$dac_base + $f * $dac_step}]
     lappend rows [list 1.0 [expr {double($c)}] [expr {1.0 / $current}] [expr {$c * $cap_step / $current}]]
     lappend values $period
@@ -218,10 +218,19 @@ if {$inverse_gain <= 0} {
 }
 set ring_gain [expr {1.0 / $inverse_gain}]
 set node_cap [expr {$cap_over_gain * $ring_gain}]
+# Fit the first period's excess as a charge that the DAC current must supply
+set first_rows {}
+set first_values {}
+foreach sample $samples {
+    lassign $sample c f period excess
+    lappend first_rows [list [expr {1.0 / ($dac_base + $f * $dac_step)}]]
+    lappend first_values $excess
+}
+set first_charge [lindex [least_squares $first_rows $first_values] 0]
 set start_delay [expr {$enable_delay + [tcl::mathop::+ {*}$starts] / [llength $starts]}]
 
 set parameters [dict create RING_GAIN $ring_gain NODE_CAP $node_cap CAP_STEP $cap_step \
-    EDGE_TIME $edge_time EDGE_STEP $edge_step DAC_BASE $dac_base DAC_STEP $dac_step \
+    EDGE_TIME $edge_time EDGE_STEP $edge_step FIRST_CHARGE $first_charge DAC_BASE $dac_base DAC_STEP $dac_step \
     PUSHING $pushing VDD_NOMINAL $vdd START_DELAY $start_delay NETWORK_CENTRE $network_centre NETWORK_WIDTH $network_width]
 dict for {name value} $parameters {
     puts [format "model parameter %-12s %.6g" $name $value]
@@ -229,10 +238,11 @@ dict for {name value} $parameters {
 
 # Show how well the fitted law holds on the grid
 foreach sample $samples {
-    lassign $sample c f period
+    lassign $sample c f period excess
     set current [expr {$dac_base + $f * $dac_step}]
     set fitted [expr {$edge_time + $c * $edge_step + ($node_cap + $c * $cap_step) / ($ring_gain * $current)}]
-    puts [format "model fit coarse %d fine %3d carrier %.4f GHz, fitted %.4f GHz" $c $f [expr {3e-9 / $period}] [expr {3e-9 / $fitted}]]
+    puts [format "model fit coarse %d fine %3d carrier %.4f GHz, fitted %.4f GHz, first period %.1f ps long, fitted %.1f ps" \
+        $c $f [expr {3e-9 / $period}] [expr {3e-9 / $fitted}] [expr {$excess * 1e12}] [expr {$first_charge / $current * 1e12}]]
 }
 
 # Write the parameters for the make targets that run the model alone
@@ -264,17 +274,18 @@ proc model_run {args} {
     return $output
 }
 
-# Choose three test codes for each channel from the model's own law
+# Choose the codes that the model puts 4% below, on and 4% above each channel
+# A fixed F offset spans about 1 GHz near the bottom of a band at fast, beyond the spectrum window.
 set codes {}
-foreach target {3494.4e6 3993.6e6 4492.8e6} {
-    set output [model_run +search_hz=$target +vdd=$vdd]
-    if {![regexp {best coarse (\d+) fine (\d+) carrier_hz (\S+)} $output -> c f carrier]} {
-        fail "the model's code search printed nothing for $target Hz"
-    }
-    foreach offset {-40 0 40} {
-        set fine [expr {min(255, max(0, $f + $offset))}]
-        if {[list $c $fine] ni $codes} {
-            lappend codes [list $c $fine]
+foreach channel {3494.4e6 3993.6e6 4492.8e6} {
+    foreach scale {0.96 1.0 1.04} {
+        set target [expr {$channel * $scale}]
+        set output [model_run +search_hz=$target +vdd=$vdd]
+        if {![regexp {best coarse (\d+) fine (\d+) carrier_hz (\S+)} $output -> c f carrier]} {
+            fail "the model's code search printed nothing for $target Hz"
+        }
+        if {[list $c $f] ni $codes} {
+            lappend codes [list $c $f]
         }
     }
 }

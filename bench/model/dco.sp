@@ -46,7 +46,7 @@ Cmask3 ph3 0 10f
 .control
 set num_threads=1
 
-* ring period over the first two periods, as in a burst, on a grid of codes
+* settled ring period and the first period's excess, on a grid of codes
 let failed = 0
 foreach coarse @coarse_list@
   foreach fine @fine_list@
@@ -54,20 +54,23 @@ foreach coarse @coarse_list@
     alterparam fcode=$fine
     alterparam supply_step=0
     reset
-    tran 5p 5.5n 0 20p
+    tran 5p 7n 0 20p
     let half = v(vdd)[0] / 2
     let enable_edge = -1
     let first_rise = -1
-    let third_rise = -1
+    let second_rise = -1
+    let fourth_rise = -1
     let gate_rise = -1
     meas tran enable_edge when v(en_fast)=$&half rise=1
     meas tran first_rise when v(ph1)=$&half rise=1
-    meas tran third_rise when v(ph1)=$&half rise=3
+    meas tran second_rise when v(ph1)=$&half rise=2
+    meas tran fourth_rise when v(ph1)=$&half rise=4
     meas tran gate_rise when v(g1)=$&half rise=1
-    if enable_edge > 0 and first_rise > enable_edge and third_rise > first_rise and gate_rise > enable_edge
-      let period = (third_rise - first_rise) / 2
+    if enable_edge > 0 and first_rise > enable_edge and second_rise > first_rise and fourth_rise > second_rise and gate_rise > enable_edge
+      let period = (fourth_rise - second_rise) / 2
+      let excess = second_rise - first_rise - period
       let start = gate_rise - enable_edge
-      echo "ring coarse $coarse fine $fine period_s $&period start_s $&start"
+      echo "ring coarse $coarse fine $fine period_s $&period first_s $&excess start_s $&start"
     else
       echo "ring coarse $coarse fine $fine failed"
       let failed = failed + 1
@@ -82,15 +85,15 @@ foreach step 0 0.03
   alterparam fcode=@push_fine@
   alterparam supply_step=$step
   reset
-  tran 5p 5.5n 0 20p
+  tran 5p 7n 0 20p
   let half = v(vdd)[0] / 2
-  let first_rise = -1
-  let third_rise = -1
-  meas tran first_rise when v(ph1)=$&half rise=1
-  meas tran third_rise when v(ph1)=$&half rise=3
-  meas tran supply_level avg v(vdd) from=$&first_rise to=$&third_rise
-  if first_rise > 0 and third_rise > first_rise
-    let period = (third_rise - first_rise) / 2
+  let second_rise = -1
+  let fourth_rise = -1
+  meas tran second_rise when v(ph1)=$&half rise=2
+  meas tran fourth_rise when v(ph1)=$&half rise=4
+  meas tran supply_level avg v(vdd) from=$&second_rise to=$&fourth_rise
+  if second_rise > 0 and fourth_rise > second_rise
+    let period = (fourth_rise - second_rise) / 2
     echo "push step $step period_s $&period supply_v $&supply_level"
   else
     echo "push step $step failed"

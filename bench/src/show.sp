@@ -1,4 +1,4 @@
-* doorpulse burst on the searched 3994 MHz code
+* doorpulse burst on the code searched for @target@ Hz
 .include ../../bench/fixture.sp
 .include ../../spice/dco.spice
 .include ../../spice/doorpulse.spice
@@ -11,7 +11,7 @@ Vdata datas 0 pwl(0 0 0.5n 0 0.6n {vdd})
 
 .control
 set num_threads=1
-let target = 3993.6e6
+let target = @target@
 set search_ring = xdut.ph1
 *@ search
 echo code_c = $&code_c

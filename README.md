@@ -87,7 +87,7 @@ Longer runs are make targets whose results are recorded in doc/:
 
 | target | run | record |
 |---|---|---|
-| `make whole-BENCH CORNER=c` | one whole-transmitter bench (function, idle, chan3494, chan3994, chan4493, ripple, prf, show, sleep, energy) at any corner of tools/corner_header.tcl | |
+| `make whole-BENCH CORNER=c` | one whole-transmitter bench (function, idle, chan3494, chan3994, chan4493, ripple, prf, show3494, show3994, show4493, sleep, energy) at any corner of tools/corner_header.tcl | |
 | `make idle-temperatures` | supply power 100 ns and 10 us after one burst, with iref's current, with typical transistors at -20, 27 and 85 C and at ff, 1.32 V, 85 C | doc/datasheet_runs.rst |
 | `make energy-by-block` | supply energy of each block over one burst at typical, against the supply pin | doc/datasheet_runs.rst |
 | `make supply-inductance` | chan3994 at typical and slow with 1 nH in the supply | doc/supply.rst |
