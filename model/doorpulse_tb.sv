@@ -42,7 +42,7 @@ module doorpulse_tb #(
     );
 
     // write each change of the load voltage
-    always @(rf) if (wave != 0) $fdisplay(wave, "%.6e %.6e", $realtime * 1e-12, rf);
+    always @(rf) if (wave != 0) $fdisplay(wave, "%.12e %.6e", $realtime * 1e-12, rf);
 
     initial begin
         // read the run from the command line
@@ -102,7 +102,7 @@ module doorpulse_tb #(
         iref = 1e-6;
         data = 1'b0;
         prbs = 15'h7fff ^ seed[14:0];
-        $fdisplay(wave, "%.6e %.6e", 0.0, 0.0);
+        $fdisplay(wave, "%.12e %.6e", 0.0, 0.0);
         $display("doorpulse_tb: carrier code c %0d f %0d mw %0d, %0d edges", ccode, fcode, mwcode, edges);
 
         // data edges on a fixed grid, each moved by a pseudo-random hop
@@ -113,7 +113,7 @@ module doorpulse_tb #(
             data = ~data;
         end
         #(stop_ns * 1e3 - $realtime);
-        $fdisplay(wave, "%.6e %.6e", $realtime * 1e-12, rf);
+        $fdisplay(wave, "%.12e %.6e", $realtime * 1e-12, rf);
         $fclose(wave);
         $display("doorpulse_tb: done at %.3f ns", $realtime / 1e3);
         $finish;
