@@ -48,6 +48,7 @@ $(EXTRACTED): build/layout/driver.gds $(NETDIR)/driver.spice
 
 # Measurement tests, then sign-off on every configuration
 test: all
+	@python3 -c 'import numpy, matplotlib' 2>/dev/null || python3 -m pip install --quiet matplotlib numpy
 	tclsh tests/run.tcl
 	$(MAKE) --no-print-directory signoff
 

@@ -36,9 +36,9 @@ proc judge {text log} {
     set failure_expected 0
     set message ""
     foreach line [split $text \n] {
-        if {[regexp {^\* expect failure ?(.*)$} $line -> message]} {
+        if {[regexp {^[*#] expect failure ?(.*)$} $line -> message]} {
             set failure_expected 1
-        } elseif {[regexp {^\* expect (\w+) (\S+) (\S+)} $line -> key value tolerance]} {
+        } elseif {[regexp {^[*#] expect (\w+) (\S+) (\S+)} $line -> key value tolerance]} {
             lappend wanted $key $value $tolerance
         }
     }
@@ -55,7 +55,7 @@ proc judge {text log} {
         return "the case expects nothing"
     }
     if {$errors > 0} {
-        return "ngspice reported an error"
+        return "the run reported an error"
     }
     foreach {key value tolerance} $wanted {
         if {![dict exists $found $key]} {
@@ -72,17 +72,8 @@ proc judge {text log} {
 set passed 0
 set failed 0
 set missed 0
-foreach case [lsort [glob -directory [file join $root tests cases] *.sp]] {
-    set name [file rootname [file tail $case]]
-    set text [slurp $case]
-    set deck [file join $work $name.sp]
-    emit $deck [expand $root $text]
-    set status [catch {exec ngspice -n -b $deck 2>@1} log]
-    if {$status && ![regexp {Error|error:} $log]} {
-        append log "\nError: ngspice exited abnormally"
-    }
-    emit [file join $work $name.log] $log
-    set problem [judge $text $log]
+proc count {name problem} {
+    global passed failed missed misses
     if {$problem eq ""} {
         incr passed
         puts "pass  $name"
@@ -93,6 +84,42 @@ foreach case [lsort [glob -directory [file join $root tests cases] *.sp]] {
         incr failed
         puts "FAIL  $name: $problem"
     }
+}
+
+# Run the ngspice cases
+foreach case [lsort [glob -directory [file join $root tests cases] *.sp]] {
+    set name [file rootname [file tail $case]]
+    set text [slurp $case]
+    set deck [file join $work $name.sp]
+    emit $deck [expand $root $text]
+    set status [catch {exec ngspice -n -b $deck 2>@1} log]
+    if {$status && ![regexp {Error|error:} $log]} {
+        append log "\nError: ngspice exited abnormally"
+    }
+    emit [file join $work $name.log] $log
+    count $name [judge $text $log]
+}
+
+# Run the PSD cases, each a script that writes its own input
+# A script that writes nothing stands for a missing input, so old outputs are deleted first.
+foreach case [lsort [glob -directory [file join $root tests cases] psd_*.py]] {
+    set name [file rootname [file tail $case]]
+    set text [slurp $case]
+    set wave [file join $work $name.txt]
+    file delete -force $wave [file join $work $name.png] [file join $work $name.table]
+    if {[catch {exec python3 $case $wave 2>@1} message]} {
+        count $name "its input script failed: $message"
+        continue
+    }
+    set options {}
+    regexp -line {^# args (.*)$} $text -> options
+    set status [catch {exec python3 [file join $root tools psd.py] $wave --png [file join $work $name.png] \
+        --table [file join $work $name.table] {*}$options 2>@1} log]
+    if {$status} {
+        append log "\nError: tools/psd.py exited abnormally"
+    }
+    emit [file join $work $name.log] $log
+    count $name [judge $text $log]
 }
 puts "$missed listed misses"
 puts "$passed passed, $failed failed"

@@ -1,0 +1,2 @@
+# No input file, which must fail
+# expect failure cannot read
