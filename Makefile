@@ -6,7 +6,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
 CORNER ?= typical
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist benches layout layout-png run test signoff clean driver-block block-oneshot block-mask_window block-latency mask-window dco-range dco-pushing dco-plates longest-burst supply-inductance crossings model-params
+.PHONY: all netlist benches layout layout-png run test signoff clean driver-block block-oneshot block-mask_window block-latency mask-window dco-range dco-pushing dco-plates longest-burst supply-inductance crossings model-params long-train tuning-curves
 
 all: netlist benches layout
 
@@ -166,6 +166,25 @@ model-params: all $(EXTRACTED)
 	SIGNOFF_DIR=$(abspath $(MODELDIR)) SIGNOFF_CORNER=$(CORNER) \
 	SIGNOFF_VDD=$$(sed -n 's/^\.param vdd=//p' $(MODELDIR)/header.spice) \
 	    tclsh tools/model_bench.tcl params
+
+# Block-run results that the model targets reuse
+# Each file is written only after its run has passed, so a failed or stale run is repeated.
+build/model-%/model_parameters.txt: $(CELLS:%=$(NETDIR)/%.spice) $(EXTRACTED) tools/model_bench.tcl $(wildcard bench/model/*)
+	$(MAKE) --no-print-directory model-params CORNER=$*
+build/driver-%/driver_figures.txt: $(NETDIR)/predriver.spice $(EXTRACTED) $(NETDIR)/dcblock.spice $(NETDIR)/decap.spice bench/blocks/driver.sp bench/spectrum.ctl
+	$(MAKE) --no-print-directory driver-block CORNER=$*
+	grep -E '^(network|ring rate|idle|driver block)' build/driver-$*/driver.log > $@
+
+# Model train of 1000 bursts on each channel against the FCC mask, at typical
+long-train: build/model-typical/model_parameters.txt build/driver-typical/driver_figures.txt
+	@python3 -c 'import numpy, matplotlib' 2>/dev/null || python3 -m pip install --quiet matplotlib numpy
+	tclsh tools/long_train.tcl $^ build/long_train doc/long_train_psd.png
+
+# Model carrier of every code at slow, typical and fast
+TUNING_CORNERS := slow typical fast
+tuning-curves: $(TUNING_CORNERS:%=build/model-%/model_parameters.txt)
+	@python3 -c 'import numpy, matplotlib' 2>/dev/null || python3 -m pip install --quiet matplotlib numpy
+	tclsh tools/tuning_curves.tcl build/tuning_curves doc/tuning_curves.png $(TUNING_CORNERS)
 
 # Shortest benches at the crossed corners
 CROSSINGS := ff_lv_hot ss_hv_cold tt_rwcs tt_rbcs
