@@ -230,4 +230,4 @@ clean:
 # Datasheet figure table from the last sign-off run in build/signoff, named by RUN
 .PHONY: datasheet-figures
 datasheet-figures:
-	tclsh tools/datasheet_figures.tcl "$(RUN)" doc/datasheet_figures.rst
+	tclsh tools/datasheet_figures.tcl "$(RUN)" doc/datasheet_figures.rst doc/datasheet_spurs.rst

@@ -102,3 +102,43 @@ The plan was reviewed before design work began. Each finding below has the case 
      - README run off channel, small bench gaps
      - ``make run`` searches the 3994 MHz code first, the prf bench prints bursts and gives no power figure unless both fired, and the Rtimer and Mnis1 to Mnis3 comments give the real sizes
      - ``make run``, prf bench
+   * - R19
+     - chan3994 at slow, rising edge: en_fast 0.21 ns after the DATA edge, the first ph1 rise 0.72 ns, half amplitude 1.078 ns (falling edge 0.27, 0.78 and 1.138 ns)
+     - blocks latency rows at slow and slow_cold
+     - none in this revision. The ring's redesign must start its first phase within 100 ps of en_fast, and the latency rows stay pending with the ring's start figure
+     - chan benches at every corner (t_en_ns, t_ring_ns)
+   * - R20
+     - the clean-clone CI run took 27.8 minutes before the model bench, whose whole-transmitter runs add to every corner
+     - CI time at its limit before the model bench
+     - the model bench simulates nine 5.5 ns whole-transmitter runs a corner with no code search, takes its ring figures from one DCO block deck, and its planted fault reruns only model_peak. The ripple bench is not cut in this revision
+     - the CI log (bench seconds), the closing note's CI time
+   * - R21
+     - swing_3494 0.477 V and swing_4493 0.484 V at slow with the driver extracted, while at fast the cascode's drain-source voltage reaches 1.85 V
+     - blocks swing rows at slow and stress rows at fast
+     - none in this revision. A drive-strength code on a0 and a1 is planned, and the swing and drain_stress rows stay pending
+     - chan benches at slow and fast
+   * - R22
+     - chan3994 at slow, MW = 10: MASK stays up 2.29 ns, about six ring half-periods where the code asks five
+     - bursts 20% longer than the MW code says
+     - none in this revision. The model sends the MW code's half-periods, so its burst is shorter than the transistors' by about one half-period. The spectral peak that model_peak compares does not depend on it
+     - model bench (peak only); the burst's window count is not yet printed
+   * - R23
+     - DATA presents about 0.27 pF, driven in the benches from 100 ohm with a 100 ps edge
+     - bench easier than a real DATA driver; threatens latency rows
+     - none in this revision
+     - none yet
+   * - R24
+     - the idle bench's node_error_mv covers only latch and TSPC nodes, and no row holds it
+     - presets of the ring and plates unchecked in CI
+     - none in this revision
+     - none yet
+   * - R25
+     - the 40 fF estimate on out was removed whole when the driver was drawn, though the extraction holds only the drain bus
+     - out lost its wire-load estimate outside the drawn driver
+     - none in this revision
+     - none yet
+   * - R26
+     - the pending reason of latency_3494 blamed the falling edge's extra oneshot inverter, while the rising edge misses too and the cause is the ring's start
+     - a pending reason names the wrong cause
+     - each latency reason in signoff/pending gives the ring's start figure
+     - signoff/pending against the chan benches' start times

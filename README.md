@@ -18,7 +18,7 @@ A three-stage current-starved ring runs at a third of the carrier. A capacitor b
 
 ## Results
 
-The whole-transmitter figures below come from `signoff run signoff/doorpulse.toml` in a clean-clone run of `bash .ci/run` at the revision "Note the output redirect in control lines", which ended with SIGNOFF OPEN for doorpulse and SIGNOFF PASS for the drawn driver in 965 s. The driver is simulated as its Magic extraction (capacitance only) and every other block as its xschem schematic, with the kit's junction areas and estimated wire loads. Each chan figure is the worse of a rising and a falling DATA edge on the code that the bench's own search finds. signoff's table labels these rows "on the schematic", although its run decks hold the driver's extraction. The real-number model is not written yet. The full figures are in doc/design_review.rst, doc/blocks/ and the recorded runs in doc/.
+The whole-transmitter figures below come from `signoff run signoff/doorpulse.toml` in a clean-clone run of `bash .ci/run` at the revision "Note the output redirect in control lines", which ended with SIGNOFF OPEN for doorpulse and SIGNOFF PASS for the drawn driver in 965 s. The driver is simulated as its Magic extraction (capacitance only) and every other block as its xschem schematic, with the kit's junction areas and estimated wire loads. Each chan figure is the worse of a rising and a falling DATA edge on the code that the bench's own search finds. signoff's table labels these rows "on the schematic", although its run decks hold the driver's extraction. The full table of every row, with minimum, typical and maximum over the corners, is in the datasheet, doc/datasheet.rst, and the recorded runs are in doc/.
 
 | row | limit | typical | slow | slow_cold | fast |
 |---|---|---|---|---|---|
@@ -38,6 +38,7 @@ The whole-transmitter figures below come from `signoff run signoff/doorpulse.tom
 | swing_4493 (V) | at least 0.5 | 1.007 | **0.484** | 0.540 | 1.388 |
 | latency_4493 (ns) | at most 1.0 | 0.792 | **1.028** | **1.039** | 0.496 |
 | ripple_pushing shift (MHz) | at most 80 | **176** | **242** | **286** | **135** |
+| model_peak, model against transistors (%) | at most 3 | 1.38 | 0.85 | 0.85 | 1.83 |
 | cascode gate-drain vgd_max, worst code (V) | at most 1.65 | 1.243 | 1.128 | 1.137 | 1.439 |
 | cascode drain-source vds_max, 3494 / 3994 / 4493 (V) | at most 1.65 | 1.378 / 1.309 / 1.211 | 1.029 | 1.046 | **1.854 / 1.779** / 1.605 |
 | swing_extracted, drive bench on the 3994 MHz code (V) | at least 0.5 | 1.006 | 0.544 | 0.595 | 1.320 |
@@ -69,7 +70,7 @@ The drawn driver, from `make layout-png`:
 
 ## Setting up and running
 
-The tools come with the machine: ngspice 45, xschem, Magic, tclsh with tcllib, GNU make, and the IHP SG13G2 kit under `PDK_ROOT`. The project also needs `signoff`, the sign-off command installed on this machine, which draws nothing itself but runs DRC, LVS and extraction on the drawn driver, runs the benches at every corner and judges each row. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The tools come with the machine: ngspice 45, xschem, Magic, Icarus Verilog, tclsh with tcllib, Python 3 with NumPy, GNU make, and the IHP SG13G2 kit under `PDK_ROOT`. `make test` installs NumPy and Matplotlib with pip where they are missing. The project also needs `signoff`, the sign-off command installed on this machine, which draws nothing itself but runs DRC, LVS and extraction on the drawn driver, runs the benches at every corner and judges each row. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Run the whole transmitter at the typical corner, print its figures and write a PNG of the burst and its spectrum:
 
@@ -111,6 +112,8 @@ Longer runs are make targets whose results are recorded in doc/:
 | bench/src/ | bench decks, with `*@ NAME` lines where tools/benches.tcl pastes bench/NAME.ctl |
 | bench/spectrum.ctl, burst.ctl, worse.ctl, search.ctl | the shared spectrum script, burst figures, worse of two edges and code search |
 | bench/blocks/ | block runs outside sign-off |
-| tests/ | measurement tests on signals with known answers (tests/cases) and the planted layout fault (tests/faults) |
+| bench/model/, tools/model_bench.tcl | the model bench: block runs that give the model its parameters, and the whole transmitter on the test codes |
+| model/ | the real-number SystemVerilog model and its testbench |
+| tests/ | measurement tests on signals with known answers (tests/cases) and the planted faults (tests/faults) |
 | signoff/ | the sign-off configurations, the copies of the locked limits and the pending list |
 | doc/ | design review table, design notes, block results and the recorded runs |
