@@ -100,6 +100,17 @@ foreach case [lsort [glob -directory [file join $root tests cases] *.sp]] {
     count $name [judge $text $log]
 }
 
+# Run the Tcl cases of the model bench's fit
+foreach case [lsort [glob -directory [file join $root tests cases] *.tcl]] {
+    set name [file rootname [file tail $case]]
+    set status [catch {exec tclsh $case 2>@1} log]
+    if {$status} {
+        append log "\nError: the case script exited abnormally"
+    }
+    emit [file join $work $name.log] $log
+    count $name [judge [slurp $case] $log]
+}
+
 # Run the PSD cases, each a script that writes its own input
 # A script that writes nothing stands for a missing input, so old outputs are deleted first.
 foreach case [lsort [glob -directory [file join $root tests cases] psd_*.py]] {

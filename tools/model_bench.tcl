@@ -3,6 +3,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tools paste.tcl]
+source [file join $root tools ring_fit.tcl]
 
 proc fail {message} {
     puts "model: $message"
@@ -168,70 +169,14 @@ lassign [lindex $push 0] period_low supply_low
 lassign [lindex $push 1] period_high supply_high
 set pushing [expr {(3.0 / $period_high - 3.0 / $period_low) / ($supply_high - $supply_low)}]
 
-# Solve the normal equations of a least-squares fit by elimination
-proc least_squares {rows values} {
-    set size [llength [lindex $rows 0]]
-    set matrix [lrepeat $size [lrepeat [expr {$size + 1}] 0.0]]
-    for {set i 0} {$i < $size} {incr i} {
-        for {set j 0} {$j <= $size} {incr j} {
-            set sum 0.0
-            foreach row $rows value $values {
-                set right [expr {$j < $size ? [lindex $row $j] : $value}]
-                set sum [expr {$sum + [lindex $row $i] * $right}]
-            }
-            lset matrix $i $j $sum
-        }
-    }
-    for {set i 0} {$i < $size} {incr i} {
-        set pivot [lindex $matrix $i $i]
-        if {abs($pivot) < 1e-300} {
-            fail "the ring fit is singular"
-        }
-        for {set k 0} {$k < $size} {incr k} {
-            if {$k == $i} continue
-            set factor [expr {[lindex $matrix $k $i] / $pivot}]
-            for {set j $i} {$j <= $size} {incr j} {
-                lset matrix $k $j [expr {[lindex $matrix $k $j] - $factor * [lindex $matrix $i $j]}]
-            }
-        }
-    }
-    set solution {}
-    for {set i 0} {$i < $size} {incr i} {
-        lappend solution [expr {[lindex $matrix $i $size] / [lindex $matrix $i $i]}]
-    }
-    return $solution
+# Fit the ring law and the first period's stretch
+if {[catch {fit_ring $samples $dac_base $dac_step $cap_step} fit]} {
+    fail "ring fit: $fit"
 }
-
-# Fit period = edge time + c edge step + (node cap + c cap step) / (gain I)
-# The four unknowns enter linearly once the capacitor step and DAC law are known.
-set rows {}
-set values {}
-foreach sample $samples {
-    lassign $sample c f period excess
-    set current [expr {$dac_base + $f * $dac_step}]
-    lappend rows [list 1.0 [expr {double($c)}] [expr {1.0 / $current}] [expr {$c * $cap_step / $current}]]
-    lappend values $period
-}
-lassign [least_squares $rows $values] edge_time edge_step cap_over_gain inverse_gain
-if {$inverse_gain <= 0} {
-    fail "the ring fit gave a ring gain of 1/$inverse_gain"
-}
-set ring_gain [expr {1.0 / $inverse_gain}]
-set node_cap [expr {$cap_over_gain * $ring_gain}]
-# Fit the first period's excess as a charge that the DAC current must supply
-set first_rows {}
-set first_values {}
-foreach sample $samples {
-    lassign $sample c f period excess
-    lappend first_rows [list [expr {1.0 / ($dac_base + $f * $dac_step)}]]
-    lappend first_values $excess
-}
-set first_charge [lindex [least_squares $first_rows $first_values] 0]
 set start_delay [expr {$enable_delay + [tcl::mathop::+ {*}$starts] / [llength $starts]}]
 
-set parameters [dict create RING_GAIN $ring_gain NODE_CAP $node_cap CAP_STEP $cap_step \
-    EDGE_TIME $edge_time EDGE_STEP $edge_step FIRST_CHARGE $first_charge DAC_BASE $dac_base DAC_STEP $dac_step \
-    PUSHING $pushing VDD_NOMINAL $vdd START_DELAY $start_delay NETWORK_CENTRE $network_centre NETWORK_WIDTH $network_width]
+set parameters [dict merge $fit [dict create CAP_STEP $cap_step DAC_BASE $dac_base DAC_STEP $dac_step \
+    PUSHING $pushing VDD_NOMINAL $vdd START_DELAY $start_delay NETWORK_CENTRE $network_centre NETWORK_WIDTH $network_width]]
 dict for {name value} $parameters {
     puts [format "model parameter %-12s %.6g" $name $value]
 }
@@ -240,9 +185,9 @@ dict for {name value} $parameters {
 foreach sample $samples {
     lassign $sample c f period excess
     set current [expr {$dac_base + $f * $dac_step}]
-    set fitted [expr {$edge_time + $c * $edge_step + ($node_cap + $c * $cap_step) / ($ring_gain * $current)}]
+    set fitted [ring_period $fit $c $f $dac_base $dac_step $cap_step]
     puts [format "model fit coarse %d fine %3d carrier %.4f GHz, fitted %.4f GHz, first period %.1f ps long, fitted %.1f ps" \
-        $c $f [expr {3e-9 / $period}] [expr {3e-9 / $fitted}] [expr {$excess * 1e12}] [expr {$first_charge / $current * 1e12}]]
+        $c $f [expr {3e-9 / $period}] [expr {3e-9 / $fitted}] [expr {$excess * 1e12}] [expr {[dict get $fit FIRST_CHARGE] / $current * 1e12}]]
 }
 
 # Write the parameters for the make targets that run the model alone
