@@ -7,6 +7,8 @@ A three-stage current-starved ring runs at a third of the carrier. Four coarse c
 
 .. image:: bursts_typical.png
 
+One burst on each channel at typical, rising DATA edge at 0.5 ns, from ``make bursts`` (driver extracted, every other block schematic). Each run first searches its code as the chan benches do: C = 4, F = 46 (3.498 GHz, 0.87 V peak-to-peak), C = 4, F = 100 (3.994 GHz, 1.01 V) and C = 3, F = 110 (4.493 GHz, 1.01 V).
+
 Block diagram
 -------------
 

@@ -98,6 +98,7 @@ Longer runs are make targets whose results are recorded in doc/:
 | `make longest-burst` | chan3494 with the longest burst | doc/design_review.rst |
 | `make crossings` | the shortest benches at the crossed corners | doc/crossings.rst |
 | `make layout`, `make layout-png` | the driver's GDS, and doc/driver_layout.png from it | doc/blocks/driver.rst |
+| `make bursts` | a burst and its spectrum on each channel's searched code at typical, into doc/bursts_typical.png | doc/datasheet.rst |
 | `make long-train` | the model's train of 1000 bursts at 10 Mpulse/s on each channel at typical, its PSD in dBm/MHz against the FCC indoor UWB mask, and doc/long_train_psd.png | doc/long_train.rst |
 | `make tuning-curves` | the model's carrier against F for each C at slow, typical and fast, into doc/tuning_curves.png | doc/tuning_curves.rst |
 
