@@ -1,7 +1,7 @@
 # Model builds and runs outside sign-off
 
 set model_root [file normalize [file join [file dirname [info script]] ..]]
-set model_names {RING_GAIN NODE_CAP CAP_STEP EDGE_TIME EDGE_STEP DAC_BASE DAC_STEP
+set model_names {RING_GAIN NODE_CAP CAP_STEP EDGE_TIME EDGE_STEP FIRST_CHARGE DAC_BASE DAC_STEP
     PUSHING VDD_NOMINAL START_DELAY NETWORK_CENTRE NETWORK_WIDTH}
 
 proc fail {message} {
