@@ -46,11 +46,16 @@ $(EXTRACTED): build/layout/driver.gds $(NETDIR)/driver.spice
 	signoff extract signoff/driver.toml driver
 	@grep -q '^\.subckt driver ' $@
 
-# Measurement tests, then sign-off on every configuration
+# Measurement tests beside sign-off on every configuration
+# The tests take one core for about a minute and a half, so they run while sign-off starts.
 test: all
 	@python3 -c 'import numpy, matplotlib' 2>/dev/null || python3 -m pip install --quiet matplotlib numpy
-	tclsh tests/run.tcl
-	$(MAKE) --no-print-directory signoff
+	@echo "measurement tests: started, log in build/tests.log"; \
+	tclsh tests/run.tcl > build/tests.log 2>&1 & tests=$$!; \
+	$(MAKE) --no-print-directory signoff; status=$$?; \
+	wait $$tests; tests_status=$$?; \
+	echo; echo "== measurement tests"; cat build/tests.log; \
+	test $$status = 0 && test $$tests_status = 0
 
 # The configurations run side by side, so that the drawn driver's benches fill the
 # cores that the longest transmitter benches leave idle.

@@ -202,3 +202,8 @@ Parallel runs of one bench
 --------------------------
 
 Two ``signoff sim`` runs of the same bench at two corners, started together in one tree, share build/signoff/doorpulse.sim.BENCH, and the second run empties it while the first is working. The first run then writes into a folder that no longer exists. Run corners of one bench one after another, or each in its own clone.
+
+Model code search
+-----------------
+
+The model's ``+search_hz`` first picked the code whose settled carrier was nearest the channel. Once the model stretched its first ring period, a burst on that code peaked 43 to 72 MHz below the channel at typical (``make long-train``), so the long train sat off its channel. The search now picks the code whose mean carrier over the MW code's slice windows, with the first period stretched, is nearest the channel. The model bench compares the model and the transistors code by code, so its figure does not depend on which codes the search picks.

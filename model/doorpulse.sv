@@ -66,6 +66,16 @@ module doorpulse #(
         return 3.0 / ring_period + PUSHING * (supply - VDD_NOMINAL);
     endfunction
 
+    // mean carrier over the slice windows, the first ring period stretched
+    function automatic real burst_carrier_of(input integer c, input integer f, input real supply,
+                                             input real reference, input integer halves);
+        real settled;
+        settled = carrier_of(c, f, supply, reference);
+        if (settled <= 0.0)
+            return 0.0;
+        return halves * 1.5 / (halves * 1.5 / settled + FIRST_CHARGE / dac_current(f, reference));
+    endfunction
+
     // decode the code pins
     always_comb begin
         coarse = c0 + c1 + c2 + c3;

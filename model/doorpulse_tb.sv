@@ -58,12 +58,12 @@ module doorpulse_tb #(
         if (!$value$plusargs("seed=%d", seed)) seed = 1;
         if (!$value$plusargs("stop_ns=%f", stop_ns)) stop_ns = first_ns + edges * spacing_ns;
 
-        // print the code nearest a carrier, or every code's carrier, and stop
+        // print the code whose burst is nearest a carrier, or every code's settled carrier, and stop
         if ($value$plusargs("search_hz=%f", target_hz)) begin
             best_error = 1e30;
             for (coarse = 0; coarse <= 4; coarse = coarse + 1)
                 for (fine = 0; fine <= 255; fine = fine + 1) begin
-                    carrier = dut.carrier_of(coarse, fine, supply, 1e-6);
+                    carrier = dut.burst_carrier_of(coarse, fine, supply, 1e-6, 3 + mwcode);
                     if ((carrier - target_hz) ** 2 < best_error) begin
                         best_error = (carrier - target_hz) ** 2;
                         best_coarse = coarse;
@@ -71,7 +71,7 @@ module doorpulse_tb #(
                     end
                 end
             $display("best coarse %0d fine %0d carrier_hz %.6e", best_coarse, best_fine,
-                     dut.carrier_of(best_coarse, best_fine, supply, 1e-6));
+                     dut.burst_carrier_of(best_coarse, best_fine, supply, 1e-6, 3 + mwcode));
             $finish;
         end
         if ($test$plusargs("curves")) begin

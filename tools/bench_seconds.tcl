@@ -12,6 +12,12 @@ puts "bench seconds (from the run folders' file times):"
 foreach run [lsort $runs] {
     set deck [file join $run run.sp]
     set log [file join $run run.log]
+
+    # A command bench leaves its command line and its log instead
+    if {![file exists $deck] && [file exists [file join $run command.log.cmd]]} {
+        set deck [file join $run command.log.cmd]
+        set log [file join $run command.log]
+    }
     if {![file exists $deck] || ![file exists $log]} {
         puts [format "  %-40s no run.sp or run.log" [file join {*}[lrange [file split $run] end-2 end]]]
         continue

@@ -82,7 +82,7 @@ Run the tests and then the sign-off of every configuration in signoff/:
 
     make test
 
-`make test` netlists the xschem cells, draws the driver with Magic into build/layout, writes the bench decks to build/bench, runs the measurement tests in tests/, then `signoff run` on each configuration side by side, and prints signoff/pending and the seconds each bench run took. It fails on SIGNOFF FAIL or SIGNOFF ERROR.
+`make test` netlists the xschem cells, draws the driver with Magic into build/layout, writes the bench decks to build/bench, and runs the measurement tests in tests/ beside `signoff run` on each configuration. It prints each sign-off log, signoff/pending, the seconds each bench run took and, last, the tests' log. It fails on SIGNOFF FAIL or SIGNOFF ERROR and on a failed test.
 
 Longer runs are make targets whose results are recorded in doc/:
 
