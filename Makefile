@@ -6,7 +6,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
 CORNER ?= typical
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist benches layout layout-png run test signoff clean driver-block block-oneshot block-mask_window block-latency mask-window dco-range dco-pushing dco-plates longest-burst supply-inductance crossings
+.PHONY: all netlist benches layout layout-png run test signoff clean driver-block block-oneshot block-mask_window block-latency mask-window dco-range dco-pushing dco-plates longest-burst supply-inductance crossings edge-spacing
 
 all: netlist benches layout
 
@@ -147,6 +147,12 @@ supply-inductance:
 	for corner in typical slow; do \
 	    $(MAKE) --no-print-directory whole-chan3994 CORNER=$$corner SUPPLY_L=1n SUFFIX=-1nH || exit 1; \
 	done
+
+# Two data edges 300 ps to 8 ns apart on the function bench's code
+edge-spacing:
+	$(MAKE) --no-print-directory whole-edge_spacing
+	@grep '^edge_spacing: ' build/whole-edge_spacing-$(CORNER)/edge_spacing.log
+	@grep -q '^cases = 8$$' build/whole-edge_spacing-$(CORNER)/edge_spacing.log && grep -q '^failed_measures = 0$$' build/whole-edge_spacing-$(CORNER)/edge_spacing.log || { echo 'edge_spacing: a case was not measured'; exit 1; }
 
 # Whole transmitter on the 3994 MHz code that the search finds, with a plot of the burst
 run:

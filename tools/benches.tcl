@@ -7,7 +7,7 @@ set out [file join $root build bench]
 file mkdir $out
 
 # Write the single-purpose benches
-foreach name {function idle ripple prf show} {
+foreach name {function idle ripple prf show edge_spacing} {
     emit [file join $out $name.sp] [expand $root [slurp [file join $root bench src $name.sp]]]
     puts "wrote build/bench/$name.sp"
 }
