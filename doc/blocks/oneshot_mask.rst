@@ -52,6 +52,14 @@ reset stacks, 8 um ``en_fast`` pull-down, 4 um ``latch`` pull-down). With the
 earlier 12 um and 6 um devices, ``en_fast`` fell 550 ps after STOP at typical
 and the ring ran one more phase after the burst.
 
+The planted circuit fault ``tests/faults/clear_on_latch.patch`` labels the drain
+of ``clear`` as ``latch`` instead of ``latch_b``, one slipped pin label. STOP
+then cannot clear the latch, so the first edge sends its burst and every later
+edge is lost. In ``signoff run signoff/doorpulse.toml --only faults`` the
+patched function bench counted one pulse of three at all four corners, against
+three on the clean copy. A hand run of the same bench at typical with the patch
+also showed ``en_fast`` and STOP still high at 77 ns.
+
 Results from ``bench/blocks/oneshot.sp``. DATA has 100 ps edges through 100 ohm,
 the outputs are loaded with 330, 250, 60 and 60 fF, and STOP comes from a chain
 of slow inverters. Delays are from the 50% point of DATA at the pin. The

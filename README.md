@@ -94,6 +94,7 @@ Longer runs are make targets whose results are recorded in doc/:
 | `make driver-block` | predriver, extracted driver and output network from stand-in phases | doc/blocks/driver.rst |
 | `make longest-burst` | chan3494 with the longest burst | doc/design_review.rst |
 | `make crossings` | the shortest benches at the crossed corners | doc/crossings.rst |
+| `make edge-spacing CORNER=c` | a second DATA edge 300 ps to 8 ns after the first, on the function bench's code | doc/edge_spacing.rst |
 | `make layout`, `make layout-png` | the driver's GDS, and doc/driver_layout.png from it | doc/blocks/driver.rst |
 
 ## Files
@@ -107,6 +108,6 @@ Longer runs are make targets whose results are recorded in doc/:
 | bench/src/ | bench decks, with `*@ NAME` lines where tools/benches.tcl pastes bench/NAME.ctl |
 | bench/spectrum.ctl, burst.ctl, worse.ctl, search.ctl | the shared spectrum script, burst figures, worse of two edges and code search |
 | bench/blocks/ | block runs outside sign-off |
-| tests/ | measurement tests on signals with known answers (tests/cases) and the planted layout fault (tests/faults) |
+| tests/ | measurement tests on signals with known answers (tests/cases) and the planted layout and circuit faults (tests/faults) |
 | signoff/ | the sign-off configurations, the copies of the locked limits and the pending list |
 | doc/ | design review table, design notes, block results and the recorded runs |
