@@ -58,7 +58,7 @@ then cannot clear the latch, so the first edge sends its burst and every later
 edge is lost. In ``signoff run signoff/doorpulse.toml --only faults`` the
 patched function bench counted one pulse of three at all four corners, against
 three on the clean copy. A hand run of the same bench at typical with the patch
-also showed ``en_fast`` and STOP still high at 77 ns.
+also showed ``en_fast`` and STOP still high at the end of its 77 ns.
 
 Results from ``bench/blocks/oneshot.sp``. DATA has 100 ps edges through 100 ohm,
 the outputs are loaded with 330, 250, 60 and 60 fF, and STOP comes from a chain
