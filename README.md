@@ -97,6 +97,7 @@ Longer runs are make targets whose results are recorded in doc/:
 | `make driver-block` | predriver, extracted driver and output network from stand-in phases | doc/blocks/driver.rst |
 | `make longest-burst` | chan3494 with the longest burst | doc/design_review.rst |
 | `make crossings` | the shortest benches at the crossed corners | doc/crossings.rst |
+| `make edge-spacing CORNER=c` | a second DATA edge 300 ps to 8 ns after the first, on the function bench's code | doc/edge_spacing.rst |
 | `make layout`, `make layout-png` | the driver's GDS, and doc/driver_layout.png from it | doc/blocks/driver.rst |
 | `make bursts` | a burst and its spectrum on each channel's searched code at typical, into doc/bursts_typical.png | doc/datasheet.rst |
 | `make long-train` | the model's train of 1000 bursts at 10 Mpulse/s on each channel at typical, its PSD in dBm/MHz against the FCC indoor UWB mask, and doc/long_train_psd.png | doc/long_train.rst |
@@ -115,6 +116,6 @@ Longer runs are make targets whose results are recorded in doc/:
 | bench/blocks/ | block runs outside sign-off |
 | bench/model/, tools/model_bench.tcl | the model bench: block runs that give the model its parameters, and the whole transmitter on the test codes |
 | model/ | the real-number SystemVerilog model and its testbench |
-| tests/ | measurement tests on signals with known answers (tests/cases) and the planted faults (tests/faults) |
+| tests/ | measurement tests on signals with known answers (tests/cases) and the planted layout and circuit faults (tests/faults) |
 | signoff/ | the sign-off configurations, the copies of the locked limits and the pending list |
 | doc/ | design review table, design notes, block results and the recorded runs |
