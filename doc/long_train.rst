@@ -12,7 +12,7 @@ Run the three channels at the typical corner with::
 
 The target takes the model's parameters from ``make model-params CORNER=typical`` (build/model-typical/model_parameters.txt) and the swing and spur of each ring rate from ``make driver-block CORNER=typical`` (build/driver-typical/driver_figures.txt). Both are block runs in ngspice on the schematic cells with the driver's extraction. They are made only when missing or older than the cell netlists, the extraction or their bench decks, so a second run of the target takes about 80 s of Icarus and Python. It writes build/long_train, with summary.txt, a PSD plot and table for each run (psd_RUN.png, psd_RUN.txt), and long_train_psd.png, which it also copies to doc/long_train_psd.png.
 
-For each channel the model's own search (``+search_hz``) picks the code nearest the channel. The model's band-pass has unit gain at NETWORK_CENTRE, so SWING is set to the block run's peak-to-peak load voltage divided by the band-pass gain at the model's carrier, and the model's load swing then equals the block run's. SPUR_DB is the block run's spur on the same ring rate.
+For each channel the model's own search (``+search_hz``) picks the code whose mean carrier over the slice windows is nearest the channel. The model's band-pass has unit gain at NETWORK_CENTRE, so SWING is set to the block run's peak-to-peak load voltage divided by the band-pass gain at the model's carrier, and the model's load swing then equals the block run's. SPUR_DB is the block run's spur on the same ring rate.
 
 Spectrum
 --------
@@ -44,35 +44,35 @@ The testbench writes its time stamps with 13 significant digits. With six, the s
 Results
 -------
 
-Every figure below comes from ``make long-train`` at the revision whose model fits the settled ring period and stretches the first period by FIRST_CHARGE over the tail current. The model runs at typical with the parameters of ``make model-params CORNER=typical`` and the swing and spur of ``make driver-block CORNER=typical``. Those block runs simulate the schematic cells and the extracted driver. No transistor-level train was run.
+Every figure below comes from ``make long-train`` at the revision whose model searches codes by their burst's mean carrier, with the ring law fitted to the settled ring period and the first period stretched by FIRST_CHARGE over the tail current. The model runs at typical with the parameters of ``make model-params CORNER=typical`` and the swing and spur of ``make driver-block CORNER=typical``. Those block runs simulate the schematic cells and the extracted driver. No transistor-level train was run.
 
 =============  ==========  =============  =============  =========  =====  ==============  ========  =====================  =================  ========
 channel (MHz)  code        carrier (MHz)  block vpp (V)  SWING (V)  hop    peak (dBm/MHz)  at (MHz)  51-bin mean (dBm/MHz)  least margin (dB)  at (MHz)
 =============  ==========  =============  =============  =========  =====  ==============  ========  =====================  =================  ========
-3494.4         C 2, F 0    3494.2         1.012          1.215      0 ns   -29.5           3430      -38.8                  -14.4              970
-3494.4         C 2, F 0    3494.2         1.012          1.215      50 ns  -37.7           3400      -39.5                  -5.8               960
-3993.6         C 2, F 20   3993.7         1.078          1.124      0 ns   -30.0           3920      -39.3                  -14.2              1120
-3993.6         C 2, F 20   3993.7         1.078          1.124      50 ns  -38.6           3840      -40.0                  -5.5               1109
-4492.8         C 4, F 195  4491.9         1.030          1.031      0 ns   -31.2           4450      -40.6                  -14.5              1290
-4492.8         C 4, F 195  4491.9         1.030          1.031      50 ns  -40.0           4480      -41.2                  -6.8               1280
+3494.4         C 4, F 50   3494.1         1.012          1.215      0 ns   -29.3           3510      -38.6                  -14.5              1000
+3494.4         C 4, F 50   3494.1         1.012          1.215      50 ns  -38.4           3400      -39.3                  -5.6               960
+3993.6         C 4, F 103  3993.3         1.078          1.124      0 ns   -29.9           4000      -39.2                  -14.3              1140
+3993.6         C 4, F 103  3993.3         1.078          1.124      50 ns  -39.1           4080      -39.9                  -5.5               1119
+4492.8         C 4, F 205  4492.6         1.030          1.031      0 ns   -31.3           4480      -40.6                  -14.5              1300
+4492.8         C 4, F 205  4492.6         1.030          1.031      50 ns  -40.0           4480      -41.3                  -6.8               1280
 =============  ==========  =============  =============  =========  =====  ==============  ========  =====================  =================  ========
 
-SPUR_DB was -25.2, -24.3 and -22.4 dB on the three channels, and the band-pass gain at the carrier 0.833, 0.960 and 1.000. One burst of the model reaches 1.041, 1.115 and 1.084 V peak-to-peak at the load, a little more than the block run because its lines add to the carrier. The mean power into the load is -12.9, -12.9 and -13.8 dBm, or 5.1, 5.1 and 4.2 pJ a burst.
+SPUR_DB was -25.2, -24.3 and -22.4 dB on the three channels, and the band-pass gain at the carrier 0.833, 0.960 and 1.000. The carrier column is the mean carrier over the slice windows, by which the model's search picks the code. One burst of the model reaches 1.060, 1.124 and 1.084 V peak-to-peak at the load, a little more than the block run because its lines add to the carrier. The mean power into the load is -12.8, -12.9 and -13.8 dBm, or 5.3, 5.2 and 4.2 pJ a burst.
 
 .. image:: long_train_psd.png
 
 The figure is doc/long_train_psd.png from the same run (model, typical), with the unhopped train above and the hopped train below.
 
-Without a hop the 10 MHz lines are over the mask by 10 to 12 dB in the main lobe and by 14 to 15 dB in the band below 1.61 GHz. The main lobe peaks 40 to 75 MHz below the settled carrier, because the stretched first period lowers the frequency of each burst's first cycle. One burst of the model on the same codes peaks at 3428, 3922 and 4449 MHz with the fitted FIRST_CHARGE and at 3509, 3999 and 4478 MHz with FIRST_CHARGE set to zero (MW code 2, no lines, transformed over 0.5 to 5.5 ns in Python with the arithmetic of bench/spectrum.ctl). With the 50 ns hop the main lobe lies at the mask (its 51-bin mean is 1.8, 1.3 and 0.1 dB over on the three channels), and single 1 MHz bins lie 1.3 to 1.8 dB higher, because each bin averages only 100 transform bins of one record. The least margin is in the 0.96 to 1.61 GHz band on every channel, where the train is 5.5 to 6.8 dB over the mask. Separate runs of the same model build on the 3994 MHz channel with seeds 2 and 3 gave a least margin of -5.2 dB at 1119 MHz and -5.5 dB at 1109 MHz, and tools/psd.py on a 5 ps grid gave the same figures as on the 10 ps grid to 0.001 dB on the seed 1 record.
+Without a hop the 10 MHz lines are over the mask by 10 to 12 dB in the main lobe and by 14 to 15 dB in the band below 1.61 GHz. The main lobe peaks at 3510, 4000 and 4480 MHz, within 16 MHz of the channels. With the 50 ns hop the main lobe lies at the mask (its 51-bin mean is 2.0, 1.4 and 0.0 dB over on the three channels), and single 1 MHz bins lie 0.8 to 1.3 dB higher, because each bin averages only 100 transform bins of one record. The least margin is in the 0.96 to 1.61 GHz band on every channel, where the train is 5.5 to 6.8 dB over the mask. On the codes of an earlier revision of the model (C 2, F 20 for the 3994 MHz channel), runs with seeds 2 and 3 gave a least margin of -5.2 and -5.5 dB against -5.5 dB with seed 1, and tools/psd.py on a 5 ps grid gave the same figures as on the 10 ps grid to 0.001 dB. Neither check was repeated on the present codes.
 
-The band below 1.61 GHz holds the sidelobes of the burst and the line at a third of the carrier. The model adds its lines to the drive ahead of its band-pass, so the line at a third of the carrier reaches the load 11.4 to 12.3 dB below SPUR_DB. The block run's spur, in turn, is the larger of the two lines of one burst's spectrum, at a third and two thirds of the carrier, and at two thirds it contains the burst's own sidelobes (one model burst on the 3994 MHz code with no lines, measured over 0.5 to 5.5 ns by bench/spectrum.ctl in ngspice, gives -21.2 dB). The block run therefore does not fix the line at a third of the carrier, so the target brackets it at H = 50 ns with no lines and with SPUR_DB raised by the band-pass loss, which puts that line at the load at the block run's figure:
+The band below 1.61 GHz holds the sidelobes of the burst and the line at a third of the carrier. The model adds its lines to the drive ahead of its band-pass, so the line at a third of the carrier reaches the load 11.4 to 12.3 dB below SPUR_DB. The block run's spur, in turn, is the larger of the two lines of one burst's spectrum, at a third and two thirds of the carrier, and at two thirds it contains the burst's own sidelobes (one model burst on the 3994 MHz code with no lines, measured over 0.5 to 5.5 ns by bench/spectrum.ctl in ngspice, gives -21.2 dB on the earlier code C 2, F 20). The block run therefore does not fix the line at a third of the carrier, so the target brackets it at H = 50 ns with no lines and with SPUR_DB raised by the band-pass loss, which puts that line at the load at the block run's figure:
 
 =============  =============  ============  =============
 channel (MHz)  block SPUR_DB  no lines      lines raised
 =============  =============  ============  =============
-3494.4         -5.8 at 960    -6.8 at 1360  -12.8 at 1039
-3993.6         -5.5 at 1109   -7.1 at 1600  -13.7 at 1280
-4492.8         -6.8 at 1280   -1.7 at 1280  -13.7 at 1280
+3494.4         -5.6 at 960    -6.6 at 1439  -12.9 at 1109
+3993.6         -5.5 at 1119   -7.1 at 1600  -14.1 at 1280
+4492.8         -6.8 at 1280   -1.8 at 1280  -13.6 at 1280
 =============  =============  ============  =============
 
 The table gives the least margin in dB and its frequency in MHz. Even with no lines the model's train is over the mask below 1.61 GHz, because the model gates its drive with a rectangular window and so has the sidelobes of a rectangular burst. How far the transistors' burst edges lower them has not been run.
@@ -80,4 +80,4 @@ The table gives the least margin in dB and its frequency in MHz. Even with no li
 Where the train is over the mask
 --------------------------------
 
-On the model at typical, the hopped train is over the FCC indoor mask by 5.5 to 6.8 dB below 1.61 GHz, and in the main lobe by up to 1.8 dB in the 51-bin mean and 3.6 dB in the largest 1 MHz bin. The figure below 1.61 GHz rests on the model's burst edges and lines, which the block runs do not set, so it needs a transistor-level spectrum of the burst's edges before it is trusted in either direction.
+On the model at typical, the hopped train is over the FCC indoor mask by 5.5 to 6.8 dB below 1.61 GHz, and in the main lobe by up to 2.0 dB in the 51-bin mean and 2.9 dB in the largest 1 MHz bin. The figure below 1.61 GHz rests on the model's burst edges and lines, which the block runs do not set, so it needs a transistor-level spectrum of the burst's edges before it is trusted in either direction.
