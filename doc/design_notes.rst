@@ -207,3 +207,8 @@ Model code search
 -----------------
 
 The model's ``+search_hz`` first picked the code whose settled carrier was nearest the channel. Once the model stretched its first ring period, a burst on that code peaked 43 to 72 MHz below the channel at typical (``make long-train``), so the long train sat off its channel. The search now picks the code whose mean carrier over the MW code's slice windows, with the first period stretched, is nearest the channel. The model bench compares the model and the transistors code by code, so its figure does not depend on which codes the search picks.
+
+Model bench out of the spectrum window
+--------------------------------------
+
+With the planted DAC fault at fast, the model picked codes whose transistor carrier lay outside the spectrum script's 2.5 to 6 GHz window. The whole-transmitter run gave no spectrum, the bench exited with an error, and sign-off reported model_peak as not measured, which is no catch of the fault. Where the spectrum misses, the bench now takes three times the ring rate of the second ring period as the transistors' carrier, as the code search does, and says so in its log. The error is then a figure, far above 3%.

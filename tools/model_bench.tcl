@@ -242,10 +242,14 @@ foreach code $codes {
     lappend runs [string map [list @coarse@ $c @fine@ $f] [template whole_run.ctl]]
 }
 set log [simulate whole [string map [list @runs@ [join $runs \n]] [template whole.sp]]]
+# A carrier outside the spectrum window is taken from the ring instead, as the code search does.
 set transistors {}
 foreach line [lines_of $log whole] {
     if {[regexp {^whole coarse (\d+) fine (\d+) peak_hz (\S+)$} $line -> c f peak] && [string is double -strict $peak]} {
         dict set transistors [list $c $f] $peak
+    } elseif {[regexp {^whole coarse (\d+) fine (\d+) ring_hz (\S+)$} $line -> c f ring] && [string is double -strict $ring]} {
+        puts [format "model: code c %d f %d has no spectral peak in 2.5 to 6 GHz, so three times its ring rate stands in, %.4f GHz" $c $f [expr {$ring / 1e9}]]
+        dict set transistors [list $c $f] $ring
     } elseif {![string match "whole failed_runs *" $line]} {
         fail "whole-transmitter run failed or unreadable: $line"
     }

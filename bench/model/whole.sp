@@ -9,7 +9,7 @@
 Vdata datas 0 pwl(0 0 0.5n 0 0.6n {vdd})
 
 .option method=gear reltol=1e-4 noinit
-.save v(rf)
+.save v(rf) v(xdut.ph1)
 
 .control
 set num_threads=1
