@@ -212,3 +212,8 @@ Model bench out of the spectrum window
 --------------------------------------
 
 With the planted DAC fault at fast, the model picked codes whose transistor carrier lay outside the spectrum script's 2.5 to 6 GHz window. The whole-transmitter run gave no spectrum, the bench exited with an error, and sign-off reported model_peak as not measured, which is no catch of the fault. Where the spectrum misses, the bench now takes three times the ring rate of the second ring period as the transistors' carrier, as the code search does, and says so in its log. The error is then a figure, far above 3%.
+
+Model at the fast corner
+------------------------
+
+The clean-clone sign-off run of the revision "Describe the model bench's ring fallback and the tests beside sign-off" missed model_peak at fast with 4.40% on C = 2, F = 1, where the model's burst-mean search had placed one of the 4493 MHz test codes. Two causes were found in that run's own logs. The ring law (edge time and node capacitance linear in C, starved part in 1 / I) missed the fast corner's DCO runs by up to 2.7%, because every coarse step adds more to the period than the one before and the period does not follow 1 / I alone. And at fast the first ring period is up to 190 ps longer than a settled one at F = 0, while the model drove its full drain current through that period, so the stretched period weighed too much in its spectrum. The law now has terms in C squared and one in 1 / sqrt(I), which fit the nine DCO runs of every corner within 0.4%, and the model's drain current builds up over the first ring period. Recomputed from that run's block and whole-transmitter logs, with the model rerun in Icarus and the spectrum taken in Python with the arithmetic of bench/spectrum.ctl, the worst error became 1.4% at fast, 1.3% at typical, 0.9% at slow and 0.3% at slow_cold. The model bench itself (``signoff sim signoff/doorpulse.toml model`` at each corner, each in its own clone) then gave 0.60% at fast, 1.20% at typical, 0.76% at slow and 0.45% at slow_cold, and 26.6% at typical with the planted DAC fault.

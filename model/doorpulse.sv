@@ -2,12 +2,15 @@
 `timescale 1ps/1fs
 
 module doorpulse #(
-    // ring: period = edge time + node capacitance / (ring gain * DAC current)
+    // ring: period = edge time + node capacitance / (ring gain * DAC current) + overdrive term
     parameter real RING_GAIN = 2.0,          // 1/V
+    parameter real OVERDRIVE = 0.0,          // s sqrt(A), ramp time that falls as the square root of I
     parameter real NODE_CAP = 60e-15,        // F on each ring node with no capacitor unit on
     parameter real CAP_STEP = 9e-15,         // F that each coarse unit adds to a ring node
     parameter real EDGE_TIME = 200e-12,      // s of unstarved edges in a ring period, C = 0
     parameter real EDGE_STEP = 10e-12,       // s that each coarse unit adds to the unstarved edges
+    parameter real EDGE_CURVE = 0.0,         // s times C squared, the edges' growth beyond linear
+    parameter real CAP_CURVE = 0.0,          // F times C squared, the node's growth beyond linear
     parameter real FIRST_CHARGE = 10e-15,    // C that the first ring period takes beyond a settled one
     parameter real DAC_BASE = 177e-6,        // A of one tail at F = 0
     parameter real DAC_STEP = 3.2e-6,        // A of one tail for each F step
@@ -55,14 +58,21 @@ module doorpulse #(
         return (DAC_BASE + f * DAC_STEP) * reference / IREF_NOMINAL;
     endfunction
 
+    // first ring period's excess over a settled one
+    function automatic real first_excess_of(input integer f, input real reference);
+        real current;
+        current = dac_current(f, reference);
+        return FIRST_CHARGE / current;
+    endfunction
+
     // settled carrier of the static codes at the present supply
     function automatic real carrier_of(input integer c, input integer f, input real supply, input real reference);
         real current, cap, ring_period;
         current = dac_current(f, reference);
-        cap = NODE_CAP + c * CAP_STEP;
+        cap = NODE_CAP + c * CAP_STEP + c * c * CAP_CURVE;
         if (current <= 0.0)
             return 0.0;
-        ring_period = EDGE_TIME + c * EDGE_STEP + cap / (RING_GAIN * current);
+        ring_period = EDGE_TIME + c * EDGE_STEP + c * c * EDGE_CURVE + cap / (RING_GAIN * current) + OVERDRIVE / $sqrt(current);
         return 3.0 / ring_period + PUSHING * (supply - VDD_NOMINAL);
     endfunction
 
@@ -73,7 +83,7 @@ module doorpulse #(
         settled = carrier_of(c, f, supply, reference);
         if (settled <= 0.0)
             return 0.0;
-        return halves * 1.5 / (halves * 1.5 / settled + FIRST_CHARGE / dac_current(f, reference));
+        return halves * 1.5 / (halves * 1.5 / settled + first_excess_of(f, reference));
     endfunction
 
     // decode the code pins
@@ -114,7 +124,7 @@ module doorpulse #(
             carrier_hz = carrier_of(coarse, fine, vdd, iref);
         end
         if (busy && carrier_hz > 0.0) begin
-            first_excess = FIRST_CHARGE / dac_current(fine, iref);
+            first_excess = first_excess_of(fine, iref);
             first_period = 3.0 / carrier_hz + first_excess;
             window_s = half_periods * 1.5 / carrier_hz + first_excess;
             phase = 0.0;
@@ -129,6 +139,10 @@ module doorpulse #(
                 drive = 0.0;
                 if (burst_time < window_s)
                     drive = $sin(phase) + spur * ($sin(phase / 3.0) + $sin(2.0 * phase / 3.0));
+
+                // The drain current builds up over the first ring period, as the window and the slices open.
+                if (burst_time < first_period)
+                    drive = drive * burst_time / first_period;
                 rf = b0 * (drive - x2) - a1 * y1 - a2 * y2;
                 x2 = x1;
                 x1 = drive;

@@ -3,10 +3,13 @@
 
 module doorpulse_tb #(
     parameter real RING_GAIN = 2.0,
+    parameter real OVERDRIVE = 0.0,
     parameter real NODE_CAP = 60e-15,
     parameter real CAP_STEP = 9e-15,
     parameter real EDGE_TIME = 200e-12,
     parameter real EDGE_STEP = 10e-12,
+    parameter real EDGE_CURVE = 0.0,
+    parameter real CAP_CURVE = 0.0,
     parameter real FIRST_CHARGE = 10e-15,
     parameter real DAC_BASE = 177e-6,
     parameter real DAC_STEP = 3.2e-6,
@@ -30,8 +33,8 @@ module doorpulse_tb #(
     reg [14:0] prbs;
 
     doorpulse #(
-        .RING_GAIN(RING_GAIN), .NODE_CAP(NODE_CAP), .CAP_STEP(CAP_STEP),
-        .EDGE_TIME(EDGE_TIME), .EDGE_STEP(EDGE_STEP), .FIRST_CHARGE(FIRST_CHARGE), .DAC_BASE(DAC_BASE), .DAC_STEP(DAC_STEP),
+        .RING_GAIN(RING_GAIN), .OVERDRIVE(OVERDRIVE), .NODE_CAP(NODE_CAP), .CAP_STEP(CAP_STEP),
+        .EDGE_TIME(EDGE_TIME), .EDGE_STEP(EDGE_STEP), .EDGE_CURVE(EDGE_CURVE), .CAP_CURVE(CAP_CURVE), .FIRST_CHARGE(FIRST_CHARGE), .DAC_BASE(DAC_BASE), .DAC_STEP(DAC_STEP),
         .PUSHING(PUSHING), .VDD_NOMINAL(VDD_NOMINAL), .START_DELAY(START_DELAY),
         .NETWORK_CENTRE(NETWORK_CENTRE), .NETWORK_WIDTH(NETWORK_WIDTH), .SWING(SWING), .SPUR_DB(SPUR_DB)
     ) dut (

@@ -1,8 +1,8 @@
 # Model builds and runs outside sign-off
 
 set model_root [file normalize [file join [file dirname [info script]] ..]]
-set model_names {RING_GAIN NODE_CAP CAP_STEP EDGE_TIME EDGE_STEP FIRST_CHARGE DAC_BASE DAC_STEP
-    PUSHING VDD_NOMINAL START_DELAY NETWORK_CENTRE NETWORK_WIDTH}
+set model_names {RING_GAIN OVERDRIVE NODE_CAP CAP_STEP CAP_CURVE EDGE_TIME EDGE_STEP EDGE_CURVE FIRST_CHARGE
+    DAC_BASE DAC_STEP PUSHING VDD_NOMINAL START_DELAY NETWORK_CENTRE NETWORK_WIDTH}
 
 proc fail {message} {
     puts "$::prefix: $message"

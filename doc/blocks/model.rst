@@ -10,19 +10,19 @@ The DAC gives each ring tail the base unit plus F equal steps, scaled by the ref
 
     I = (DAC_BASE + F DAC_STEP) iref / 1 uA
 
-Each ring node carries a fixed capacitance and one capacitor unit for each coarse step:
+A ring period is the starved ramps, which the ring gain sets from the tail current and the node capacitance, plus the unstarved edges, which do not depend on the current, plus a term for the overdrive that the ramps must also cover. The overdrive grows as the square root of the current, so its time falls as one over it, and it is fitted as one figure for every C:
 
-    C_node = NODE_CAP + C CAP_STEP
+    T_ring = EDGE_TIME + C EDGE_STEP + C^2 EDGE_CURVE + C_node / (RING_GAIN I) + OVERDRIVE / sqrt(I)
 
-A ring period is the starved ramps, which the ring gain sets from the tail current and the node capacitance, plus the unstarved edges, which do not depend on the current:
+Each coarse step adds a little more to the period than the one before, at every corner and every F of the DCO runs, so the edges and the node capacitance carry a term in C squared:
 
-    T_ring = EDGE_TIME + C EDGE_STEP + C_node / (RING_GAIN I)
+    C_node = NODE_CAP + C CAP_STEP + C^2 CAP_CURVE
 
 The carrier is three times the ring rate, and the supply enters through the measured pushing:
 
     f_c = 3 / T_ring + PUSHING (VDD - VDD_NOMINAL)
 
-The first ring period after EN is longer than a settled one, because its first node is charged from its preset level by the starved current alone. The model stretches it by FIRST_CHARGE / I.
+The first ring period after EN is longer than a settled one, because its first node is charged from its preset level by the starved current alone. The model stretches it by FIRST_CHARGE / I, and its drain current builds up linearly over that period, as the window and the slices open.
 
 A burst starts START_DELAY after the data edge. The slice windows last the MW code's 3 to 6 ring half-periods plus the first period's stretch, and the drain current in them is a sine at the carrier with the lines at one and two thirds of it SPUR_DB below. The load voltage is that drive through a band-pass of unit gain at NETWORK_CENTRE with a -3 dB width of NETWORK_WIDTH, scaled by SWING, so the network's tilt pulls the spectral peak as it does on the transistors. An edge that comes while a burst is running, or within STOP_CYCLES carrier cycles and RELEASE_TIME after it, is dropped.
 
@@ -37,7 +37,9 @@ parameter               block run (bench/model)
 DAC_BASE, DAC_STEP      dac.sp: the mean of the three ring tails at F = 0 and F = 255, tails at 0.3 V
 CAP_STEP                caps.sp: capacitance at ring1 (mid supply, 1 GHz) with C = 0 and C = 4
 RING_GAIN, NODE_CAP,    dco.sp: the DCO with the predriver as load at C = 0, 2, 4 and F = 0, 128,
-EDGE_TIME, EDGE_STEP    255, settled period from the second to the fourth ph1 rise, least squares
+EDGE_TIME, EDGE_STEP,   255, settled period from the second to the fourth ph1 rise, least squares
+EDGE_CURVE, CAP_CURVE,  on the relative error
+OVERDRIVE
 FIRST_CHARGE            dco.sp: the first period's excess over a settled one, least squares on 1 / I
 PUSHING                 dco.sp: settled carrier at C = 2, F = 128 with a 30 mV supply step before EN
 START_DELAY             oneshot.sp: data edge to en_fast with the EN loads, plus dco.sp: en_fast to

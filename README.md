@@ -38,7 +38,7 @@ The whole-transmitter figures below come from `signoff run signoff/doorpulse.tom
 | swing_4493 (V) | at least 0.5 | 1.007 | **0.484** | 0.540 | 1.388 |
 | latency_4493 (ns) | at most 1.0 | 0.792 | **1.028** | **1.039** | 0.496 |
 | ripple_pushing shift (MHz) | at most 80 | **176** | **242** | **286** | **135** |
-| model_peak, model against transistors (%) | at most 3 | 1.38 | 0.85 | 0.85 | 1.83 |
+| model_peak, model against transistors (%) | at most 3 | 1.20 | 0.76 | 0.45 | 0.60 |
 | cascode gate-drain vgd_max, worst code (V) | at most 1.65 | 1.243 | 1.128 | 1.137 | 1.439 |
 | cascode drain-source vds_max, 3494 / 3994 / 4493 (V) | at most 1.65 | 1.378 / 1.309 / 1.211 | 1.029 | 1.046 | **1.854 / 1.779** / 1.605 |
 | swing_extracted, drive bench on the 3994 MHz code (V) | at least 0.5 | 1.006 | 0.544 | 0.595 | 1.320 |
