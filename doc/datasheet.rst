@@ -120,7 +120,7 @@ The chan benches print a single burst's spectral peak, its -10 dB bandwidth and 
 
 .. include:: datasheet_spurs.rst
 
-A long train on air is judged against the FCC indoor UWB mask (47 CFR Part 15, Subpart F, section 15.517(c)). ``make long-train`` runs the real-number model at typical on 1000 bursts at 10 Mpulse/s on each channel, with each edge moved by a pseudo-random hop of up to 50 ns, and takes the power into 50 ohm as EIRP with a 0 dBi antenna (doc/long_train.rst). The model's train is 5.5 to 6.8 dB over the mask in the 0.96 to 1.61 GHz band, where the sidelobes of its rectangular slice window and the line at a third of the carrier land, and its main lobe is 0.0 to 2.0 dB over the -41.3 dBm/MHz limit (51-bin mean), because the swing at typical is about twice the specification's 0.5 V. No transistor-level train was run, so the figure below 1.61 GHz rests on the model's burst edges.
+A long train on air is judged against the FCC indoor UWB mask (47 CFR Part 15, Subpart F, section 15.517(c)). ``make long-train`` runs the real-number model at typical on 1000 bursts at 10 Mpulse/s on each channel, with each edge moved by a pseudo-random hop of up to 50 ns, and takes the power into 50 ohm as EIRP with a 0 dBi antenna (doc/long_train.rst). The model's train is 1.7 to 2.6 dB over the mask in the 0.96 to 1.61 GHz band, where the sidelobes of its slice windows and the line at a third of the carrier land, and its main lobe lies from 2.0 dB under to 0.1 dB over the -41.3 dBm/MHz limit (51-bin mean), because the swing at typical is about twice the specification's 0.5 V. No transistor-level train was run, so the figure below 1.61 GHz rests on the model's burst edges.
 
 .. image:: long_train_psd.png
 

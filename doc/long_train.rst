@@ -44,40 +44,40 @@ The testbench writes its time stamps with 13 significant digits. With six, the s
 Results
 -------
 
-Every figure below comes from ``make long-train`` at the revision whose model searches codes by their burst's mean carrier, with the ring law fitted to the settled ring period and the first period stretched by FIRST_CHARGE over the tail current. The model runs at typical with the parameters of ``make model-params CORNER=typical`` and the swing and spur of ``make driver-block CORNER=typical``. Those block runs simulate the schematic cells and the extracted driver. No transistor-level train was run.
+Every figure below comes from ``make long-train`` at the revision whose model fits the ring with terms in C squared and one over the square root of I and builds its drain current up over the first ring period (doorpulse design notes, Model at the fast corner). The model runs at typical with the parameters of ``make model-params CORNER=typical`` and the swing and spur of ``make driver-block CORNER=typical``. Those block runs simulate the schematic cells and the extracted driver. No transistor-level train was run.
 
 =============  ==========  =============  =============  =========  =====  ==============  ========  =====================  =================  ========
 channel (MHz)  code        carrier (MHz)  block vpp (V)  SWING (V)  hop    peak (dBm/MHz)  at (MHz)  51-bin mean (dBm/MHz)  least margin (dB)  at (MHz)
 =============  ==========  =============  =============  =========  =====  ==============  ========  =====================  =================  ========
-3494.4         C 4, F 50   3494.1         1.012          1.215      0 ns   -29.3           3510      -38.6                  -14.5              1000
-3494.4         C 4, F 50   3494.1         1.012          1.215      50 ns  -38.4           3400      -39.3                  -5.6               960
-3993.6         C 4, F 103  3993.3         1.078          1.124      0 ns   -29.9           4000      -39.2                  -14.3              1140
-3993.6         C 4, F 103  3993.3         1.078          1.124      50 ns  -39.1           4080      -39.9                  -5.5               1119
-4492.8         C 4, F 205  4492.6         1.030          1.031      0 ns   -31.3           4480      -40.6                  -14.5              1300
-4492.8         C 4, F 205  4492.6         1.030          1.031      50 ns  -40.0           4480      -41.3                  -6.8               1280
+3494.4         C 4, F 53   3494.5         1.012          1.214      0 ns   -31.2           3540      -40.5                  -10.4              1090
+3494.4         C 4, F 53   3494.5         1.012          1.214      50 ns  -40.3           3400      -41.2                  -1.7               1109
+3993.6         C 3, F 59   3993.6         1.078          1.124      0 ns   -31.9           4030      -41.2                  -10.3              1250
+3993.6         C 3, F 59   3993.6         1.078          1.124      50 ns  -40.8           4080      -41.9                  -2.6               1280
+4492.8         C 4, F 207  4492.6         1.030          1.031      0 ns   -33.3           4490      -42.6                  -10.6              1400
+4492.8         C 4, F 207  4492.6         1.030          1.031      50 ns  -42.0           4480      -43.3                  -2.4               1280
 =============  ==========  =============  =============  =========  =====  ==============  ========  =====================  =================  ========
 
-SPUR_DB was -25.2, -24.3 and -22.4 dB on the three channels, and the band-pass gain at the carrier 0.833, 0.960 and 1.000. The carrier column is the mean carrier over the slice windows, by which the model's search picks the code. One burst of the model reaches 1.060, 1.124 and 1.084 V peak-to-peak at the load, a little more than the block run because its lines add to the carrier. The mean power into the load is -12.8, -12.9 and -13.8 dBm, or 5.3, 5.2 and 4.2 pJ a burst.
+SPUR_DB was -25.2, -24.3 and -22.4 dB on the three channels, and the band-pass gain at the carrier 0.833, 0.960 and 1.000. The carrier column is the mean carrier over the slice windows, by which the model's search picks the code. One burst of the model reaches 1.059, 1.128 and 1.082 V peak-to-peak at the load, a little more than the block run because its lines add to the carrier. The mean power into the load is -14.0, -14.2 and -15.1 dBm, or 4.0, 3.8 and 3.1 pJ a burst, less than a burst at full amplitude from its start, because the model's drain current builds up over the first ring period.
 
 .. image:: long_train_psd.png
 
 The figure is doc/long_train_psd.png from the same run (model, typical), with the unhopped train above and the hopped train below.
 
-Without a hop the 10 MHz lines are over the mask by 10 to 12 dB in the main lobe and by 14 to 15 dB in the band below 1.61 GHz. The main lobe peaks at 3510, 4000 and 4480 MHz, within 16 MHz of the channels. With the 50 ns hop the main lobe lies at the mask (its 51-bin mean is 2.0, 1.4 and 0.0 dB over on the three channels), and single 1 MHz bins lie 0.8 to 1.3 dB higher, because each bin averages only 100 transform bins of one record. The least margin is in the 0.96 to 1.61 GHz band on every channel, where the train is 5.5 to 6.8 dB over the mask. On the codes of an earlier revision of the model (C 2, F 20 for the 3994 MHz channel), runs with seeds 2 and 3 gave a least margin of -5.2 and -5.5 dB against -5.5 dB with seed 1, and tools/psd.py on a 5 ps grid gave the same figures as on the 10 ps grid to 0.001 dB. Neither check was repeated on the present codes.
+Without a hop the 10 MHz lines are over the mask by 8 to 10 dB in the main lobe and by 10 to 11 dB in the band below 1.61 GHz. The main lobe peaks at 3540, 4030 and 4490 MHz. With the 50 ns hop the main lobe lies at the mask (its 51-bin mean is 0.1 dB over, 0.6 dB under and 2.0 dB under on the three channels), and single 1 MHz bins lie 0.9 to 1.3 dB higher, because each bin averages only 100 transform bins of one record. The least margin is in the 0.96 to 1.61 GHz band on every channel, where the train is 1.7 to 2.6 dB over the mask. Runs with other seeds and on a 5 ps grid were made on an earlier revision of the model only (-5.2 and -5.5 dB against -5.5 dB with seed 1 on its 3994 MHz code, and the same figures to 0.001 dB on the finer grid), and neither was repeated here.
 
-The band below 1.61 GHz holds the sidelobes of the burst and the line at a third of the carrier. The model adds its lines to the drive ahead of its band-pass, so the line at a third of the carrier reaches the load 11.4 to 12.3 dB below SPUR_DB. The block run's spur, in turn, is the larger of the two lines of one burst's spectrum, at a third and two thirds of the carrier, and at two thirds it contains the burst's own sidelobes (one model burst on the 3994 MHz code with no lines, measured over 0.5 to 5.5 ns by bench/spectrum.ctl in ngspice, gives -21.2 dB on the earlier code C 2, F 20). The block run therefore does not fix the line at a third of the carrier, so the target brackets it at H = 50 ns with no lines and with SPUR_DB raised by the band-pass loss, which puts that line at the load at the block run's figure:
+The band below 1.61 GHz holds the sidelobes of the burst and the line at a third of the carrier. The model adds its lines to the drive ahead of its band-pass, so the line at a third of the carrier reaches the load 11.4 to 12.3 dB below SPUR_DB. The block run's spur, in turn, is the larger of the two lines of one burst's spectrum, at a third and two thirds of the carrier, and at two thirds it contains the burst's own sidelobes (one model burst on the 3994 MHz code with no lines, measured over 0.5 to 5.5 ns by bench/spectrum.ctl in ngspice, gave -21.2 dB on an earlier revision's code, C 2, F 20). The block run therefore does not fix the line at a third of the carrier, so the target brackets it at H = 50 ns with no lines and with SPUR_DB raised by the band-pass loss, which puts that line at the load at the block run's figure:
 
 =============  =============  ============  =============
 channel (MHz)  block SPUR_DB  no lines      lines raised
 =============  =============  ============  =============
-3494.4         -5.6 at 960    -6.6 at 1439  -12.9 at 1109
-3993.6         -5.5 at 1119   -7.1 at 1600  -14.1 at 1280
-4492.8         -6.8 at 1280   -1.8 at 1280  -13.6 at 1280
+3494.4         -1.7 at 1109   -2.8 at 1610  -10.9 at 1280
+3993.6         -2.6 at 1280   -0.5 at 4080  -11.5 at 1280
+4492.8         -2.4 at 1280   +0.7 at 4480  -11.6 at 1600
 =============  =============  ============  =============
 
-The table gives the least margin in dB and its frequency in MHz. Even with no lines the model's train is over the mask below 1.61 GHz, because the model gates its drive with a rectangular window and so has the sidelobes of a rectangular burst. How far the transistors' burst edges lower them has not been run.
+The table gives the least margin in dB and its frequency in MHz. With no lines the 3494 MHz train is still 2.8 dB over at the 1.61 GHz band edge, while the other two meet the bands below 3.1 GHz and have their least margin in the main lobe. The model's drain current rises linearly over the first ring period and stops at once at the end of the windows, so its burst keeps sidelobes that the transistors' own edges may not have. No transistor-level train was run to compare.
 
 Where the train is over the mask
 --------------------------------
 
-On the model at typical, the hopped train is over the FCC indoor mask by 5.5 to 6.8 dB below 1.61 GHz, and in the main lobe by up to 2.0 dB in the 51-bin mean and 2.9 dB in the largest 1 MHz bin. The figure below 1.61 GHz rests on the model's burst edges and lines, which the block runs do not set, so it needs a transistor-level spectrum of the burst's edges before it is trusted in either direction.
+On the model at typical, the hopped train is over the FCC indoor mask by 1.7 to 2.6 dB below 1.61 GHz, and in the main lobe by up to 0.1 dB in the 51-bin mean and 1.0 dB in the largest 1 MHz bin. The figure below 1.61 GHz rests on the model's burst edges and lines, which the block runs do not set, so it needs a transistor-level spectrum of the burst's edges before it is trusted in either direction.

@@ -16,17 +16,17 @@ The figure comes from ``make tuning-curves`` at the revision whose model searche
 ==========  ========  =============  ==============  ===============  ==============
 corner      channel   code           burst (MHz)     settled (MHz)    F step (MHz)
 ==========  ========  =============  ==============  ===============  ==============
-slow        3494.4    C 1, F 51      3494.0          3517.8           7.0
-slow        3993.6    C 1, F 183     3993.3          4007.8           2.0
-slow        4492.8    C 0, F 127     4493.6          4517.3           3.2
-typical     3494.4    C 4, F 50      3494.1          3543.9           12.3
-typical     3993.6    C 4, F 103     3993.3          4036.4           7.0
-typical     4492.8    C 4, F 205     4492.6          4525.6           3.3
-fast        3494.4    C 4, F 11      3480.9          3717.2           34.7
-fast        3993.6    C 3, F 12      3995.5          4304.6           37.0
-fast        4492.8    C 3, F 27      4491.8          4806.0           30.2
+slow        3494.4    C 2, F 172     3494.2          3505.8           2.3
+slow        3993.6    C 0, F 44      3993.3          4026.5           7.9
+slow        4492.8    C 0, F 140     4492.1          4514.2           3.3
+typical     3494.4    C 4, F 53      3494.5          3542.9           11.7
+typical     3993.6    C 3, F 59      3993.6          4053.5           11.5
+typical     4492.8    C 4, F 207     4492.6          4525.4           3.6
+fast        3494.4    C 4, F 13      3498.8          3729.8           31.8
+fast        3993.6    C 4, F 30      3984.0          4219.7           26.2
+fast        4492.8    C 4, F 52      4499.7          4735.2           21.0
 ==========  ========  =============  ==============  ===============  ==============
 
-The search picks the code whose mean carrier over the MW code's slice windows (MW = 10, five ring half-periods), with the first ring period stretched, is nearest the channel. That mean is the burst column. The settled column is the curve's carrier on the same code, and the F step is half the settled carrier difference between F - 1 and F + 1. At typical the model puts the 3994 MHz channel on C 4, F 103 and the 3494 MHz channel on C 4, F 50, where the whole-transmitter searches of ``make bursts`` found C 4, F 100 and C 4, F 46 (doorpulse datasheet). At slow the 4493 MHz channel needs C 0 at mid F, and the top of that curve is 4.78 GHz. At fast the channels sit at F under 30, where a fine step is 30 to 37 MHz, so the nearest code can miss a channel by up to about 18 MHz (13.5 MHz on the 3494 MHz channel here). At fast the first period's stretch takes 6% to 7% off the settled carrier, against under 1.5% at typical and slow.
+The search picks the code whose mean carrier over the MW code's slice windows (MW = 10, five ring half-periods), with the first ring period stretched, is nearest the channel. That mean is the burst column. The settled column is the curve's carrier on the same code, and the F step is half the settled carrier difference between F - 1 and F + 1. The bands overlap widely, so the model's code can lie in another band than the transistor search's: at typical the whole-transmitter searches of ``make bursts`` found C 4, F 46, C 4, F 100 and C 3, F 110 (doorpulse datasheet), where the model's C 4, F 53 is within seven steps of the first. At slow the 4493 MHz channel needs C 0, and the top of that curve is 4.79 GHz. At fast the channels sit at F under 60, where a fine step is 21 to 32 MHz, so the nearest code can miss a channel by up to about 16 MHz (9.6 MHz on the 3994 MHz channel here). At fast the first period's stretch takes 5% to 7% off the settled carrier, against under 1.5% at typical and slow.
 
-The model's law is fitted to the settled period of nine ring runs at each corner (C = 0, 2, 4 with F = 0, 128, 255), so the curves between those codes are the fit. On those nine codes the fitted carrier came within 1.1% of the ring runs at slow, 1.5% at typical and 2.7% at fast (the largest difference in the nine "model fit" lines that ``make model-params`` prints at each corner). At fast 2.7% is about 107 MHz near 4 GHz, more than the specification's 50 MHz tuning error, so a code that the model picks at fast still needs the transistor search. The curves hold at the corner's own VDD, and no code was run on transistors for this figure.
+The model's law is fitted to the settled period of nine ring runs at each corner (C = 0, 2, 4 with F = 0, 128, 255), so the curves between those codes are the fit. On those nine codes the fitted carrier came within 0.44% of the ring runs at every corner (the largest difference in the "model fit" lines that ``make model-params`` printed at slow, typical and fast). The curves hold at the corner's own VDD, and no code was run on transistors for this figure.
