@@ -4,6 +4,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tools paste.tcl]
 source [file join $root tools ring_fit.tcl]
+source [file join $root tools peak_error.tcl]
 
 proc fail {message} {
     puts "model: $message"
@@ -289,15 +290,15 @@ foreach line [lines_of $log model] {
 }
 
 # Compare the spectral peaks
-set worst -1
 foreach code $codes {
-    if {![dict exists $transistors $code] || ![dict exists $predicted $code]} {
-        fail "no peak for code $code from the [expr {[dict exists $transistors $code] ? {model} : {transistors}}]"
+    if {[dict exists $transistors $code] && [dict exists $predicted $code]} {
+        set actual [dict get $transistors $code]
+        set model [dict get $predicted $code]
+        puts [format "model code c %d f %3d: transistors %.4f GHz, model %.4f GHz, error %.2f%%" {*}$code \
+            [expr {$actual / 1e9}] [expr {$model / 1e9}] [expr {100.0 * abs($model - $actual) / $actual}]]
     }
-    set actual [dict get $transistors $code]
-    set model [dict get $predicted $code]
-    set error [expr {100.0 * abs($model - $actual) / $actual}]
-    puts [format "model code c %d f %3d: transistors %.4f GHz, model %.4f GHz, error %.2f%%" {*}$code [expr {$actual / 1e9}] [expr {$model / 1e9}] $error]
-    set worst [expr {max($worst, $error)}]
+}
+if {[catch {peak_error_pct $codes $transistors $predicted} worst]} {
+    fail $worst
 }
 puts [format "peak_error_pct = %.3f" $worst]

@@ -53,6 +53,6 @@ SWING and SPUR_DB are not taken by the model bench, because the spectral peak do
 Model bench
 -----------
 
-tools/model_bench.tcl is the command bench ``model`` of signoff/doorpulse.toml. At each corner it runs the block simulations above on the netlists that sign-off hands it (the schematic leaf cells and the extracted driver), fits the parameters, builds the model with them, and asks the model for the codes that it puts 4% below, on and 4% above each channel. It then simulates the whole transmitter on those nine codes, runs the model on the same codes, and passes both load voltages through bench/spectrum.ctl. Where a transistor burst's peak lies outside the script's 2.5 to 6 GHz window, three times the rate of its second ring period stands in, and the log says so. The fit is in tools/ring_fit.tcl, and tests/cases/ring_fit_*.tcl check it on periods from a known law, on one code repeated (which it must refuse) and on no runs. The bench prints each code's two peaks and peak_error_pct, the largest error in percent, which the row model_peak holds to 3%. The bench writes no cache and reads no other bench's results.
+tools/model_bench.tcl is the command bench ``model`` of signoff/doorpulse.toml. At each corner it runs the block simulations above on the netlists that sign-off hands it (the schematic leaf cells and the extracted driver), fits the parameters, builds the model with them, and asks the model for the codes that it puts 4% below, on and 4% above each channel. It then simulates the whole transmitter on those nine codes, runs the model on the same codes, and passes both load voltages through bench/spectrum.ctl. Where a transistor burst's peak lies outside the script's 2.5 to 6 GHz window, three times the rate of its second ring period stands in, and the log says so. The fit is in tools/ring_fit.tcl, and tests/cases/ring_fit_*.tcl check it on periods from a known law, on one code repeated (which it must refuse) and on no runs. The comparison is in tools/peak_error.tcl, and tests/cases/peak_error_*.tcl check it with the larger miss first and last, and with a code that has no transistor peak. The bench prints each code's two peaks and peak_error_pct, the largest error in percent, which the row model_peak holds to 3%. The bench writes no cache and reads no other bench's results.
 
 The planted fault tests/faults/dac_msb_unit_width.patch draws every tail's MSB unit at the bit-0 unit's size. The DAC step that the model takes from its end codes then no longer holds in mid-range, and model_peak must fail.
