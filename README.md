@@ -18,7 +18,7 @@ A three-stage current-starved ring runs at a third of the carrier. A capacitor b
 
 ## Results
 
-The whole-transmitter figures below come from `signoff run signoff/doorpulse.toml` in a clean-clone run of `bash .ci/run` at the revision "Note the output redirect in control lines", which ended with SIGNOFF OPEN for doorpulse and SIGNOFF PASS for the drawn driver in 965 s. The driver is simulated as its Magic extraction (capacitance only) and every other block as its xschem schematic, with the kit's junction areas and estimated wire loads. Each chan figure is the worse of a rising and a falling DATA edge on the code that the bench's own search finds. signoff's table labels these rows "on the schematic", although its run decks hold the driver's extraction. The full table of every row, with minimum, typical and maximum over the corners, is in the datasheet, doc/datasheet.rst, and the recorded runs are in doc/.
+The figures below come from `signoff run signoff/doorpulse.toml` in a clean-clone run of `bash .ci/run` at the revision "Rerun the tuning curves and the long train on the model with the curved ring law and the drain current's build-up", which ended with SIGNOFF OPEN for doorpulse (both planted circuit faults caught) and SIGNOFF PASS for the drawn driver, in 1716 s. Every transistor figure equals that of the previous revision's run, since no circuit changed. model_peak compares the real-number model (doc/blocks/model.rst) with the transistors on nine codes around the channels at each corner. The driver is simulated as its Magic extraction (capacitance only) and every other block as its xschem schematic, with the kit's junction areas and estimated wire loads. Each chan figure is the worse of a rising and a falling DATA edge on the code that the bench's own search finds. signoff's table labels these rows "on the schematic", although its run decks hold the driver's extraction. The full table of every row, with minimum, typical and maximum over the corners, is in the datasheet, doc/datasheet.rst, and the recorded runs are in doc/.
 
 | row | limit | typical | slow | slow_cold | fast |
 |---|---|---|---|---|---|
@@ -56,9 +56,9 @@ The drawn driver passes DRC, LVS and extraction in `signoff run signoff/driver.t
 | 4493 MHz, schematic with wire estimates, rising edge | 1.06 | 0.513 | 0.565 | 1.44 |
 | 4493 MHz, extracted driver, worse edge | 1.007 | 0.484 | 0.540 | 1.388 |
 
-The schematic rows come from the sign-off run of the previous revision, before the driver was drawn.
+The schematic rows come from the sign-off run of the last revision before the driver was drawn.
 
-Four groups of rows miss in this revision. The ring pushes by +5 to +11 GHz/V, so the ripple row misses at every corner (doc/blocks/dco.rst, with three ring trials in doc/design_notes.rst). At the fast corner the coil current builds over the long slice overlaps and the drain flies up to about 3 V when the window closes, so the cascode's drain-source voltage exceeds 1.65 V on the 3494 and 3994 MHz codes (three driver trials in doc/design_notes.rst, Driver stress at the fast corner). At the slow corners the falling data edge reaches half amplitude after more than 1 ns on every code, because it passes one more inverter in the oneshot, and the rising edge does too on the 3494 and 3994 MHz codes. The driver's wiring also puts the slow swing of the 3494 and 4493 MHz codes under 0.5 V.
+Four groups of rows miss in this revision. The ring pushes by +5 to +11 GHz/V, so the ripple row misses at every corner (doc/blocks/dco.rst, with three ring trials in doc/design_notes.rst). At the fast corner the coil current builds over the long slice overlaps and the drain flies up to about 3 V when the window closes, so the cascode's drain-source voltage exceeds 1.65 V on the 3494 and 3994 MHz codes (three driver trials in doc/design_notes.rst, Driver stress at the fast corner). At the slow corners the falling data edge reaches half amplitude after more than 1 ns on every code, and the rising edge does too on the 3494 and 3994 MHz codes, because the first ring phase comes 0.4 to 0.5 ns after en_fast (doc/design_review.rst, R19). The driver's wiring also puts the slow swing of the 3494 and 4493 MHz codes under 0.5 V.
 
 The plot below is `make run` at typical. The search put the 3994 MHz channel on C = 4, F = 100, and the burst's spectral peak is 3.994 GHz.
 
