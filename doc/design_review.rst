@@ -111,7 +111,7 @@ The plan was reviewed before design work began. Each finding below has the case 
      - the clean-clone CI run took 27.8 minutes before the model bench, whose whole-transmitter runs add to every corner
      - CI time at its limit before the model bench
      - the model bench simulates nine 5.5 ns whole-transmitter runs a corner with no code search, takes its ring figures from one DCO block deck, and its planted fault reruns only model_peak. The measurement tests now run beside sign-off instead of before it. The ripple bench is not cut in this revision
-     - the CI log (bench seconds), the closing note's CI time
+     - the CI log (bench seconds): the clean-clone run of "Rerun the tuning curves and the long train on the model with the curved ring law and the drain current's build-up" took 1716 s, with the model bench at 235 to 335 s a corner and the ripple bench still the longest, at 600 to 732 s
    * - R21
      - swing_3494 0.477 V and swing_4493 0.484 V at slow with the driver extracted, while at fast the cascode's drain-source voltage reaches 1.85 V
      - blocks swing rows at slow and stress rows at fast
