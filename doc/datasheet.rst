@@ -66,7 +66,7 @@ The corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, 85 C), slow_cold (
 Electrical characteristics
 --------------------------
 
-The table holds every row of the specification and every row of the project's own. Each figure is the worst over a rising and a falling DATA edge on the code that the bench's own search finds. Minimum and maximum are over the corners at which the row is held, and typical is the typical corner (for the mismatch row, the mean of its samples). The transistor figures simulate the driver as its Magic extraction (capacitance only) and every other block as its xschem schematic. model_peak compares the real-number model with those transistors. A row marked "not met" stands in signoff/pending with its reason.
+The table holds every row of the specification and every row of the project's own. Each chan and ripple figure is the worse of a rising and a falling DATA edge on the code that the bench's own search finds. Minimum and maximum are over the corners at which the row is held, and typical is the typical corner (for the mismatch row, the mean of its samples). The transistor figures simulate the driver as its Magic extraction (capacitance only) and every other block as its xschem schematic. model_peak compares the real-number model with those transistors. A row marked "not met" stands in signoff/pending with its reason.
 
 .. include:: datasheet_figures.rst
 
@@ -131,7 +131,7 @@ The carrier against F for each C, from the model with its parameters from the bl
 
 .. image:: tuning_curves.png
 
-At fast the channels sit near the bottom of their bands, where one F step moves the carrier by 30 to 66 MHz, so the search's error there is largest.
+At fast the channels sit near the bottom of their bands, where one F step moves the carrier by 21 to 32 MHz on the model's curves (66 MHz at C = 4, F = 20 in ``make dco-pushing``), so the search's error there is largest.
 
 Data edges
 ----------
@@ -146,7 +146,7 @@ typical     0.3 to 3 ns                                from 4 ns
 slow        0.3 to 4 ns                                from 6 ns (5 ns: full, 1.34 ns late)
 ==========  =========================================  ==============================
 
-A 300 ps glitch gives one burst. In every run the number of bursts equalled the number of en_fast pulses, no burst was doubled or stretched, and en_fast and the load were back at rest at the end. Leave at least 6 ns between DATA edges, and 20 ns where every edge must give its burst.
+A 300 ps glitch gives one burst. In every run the number of bursts equalled the number of en_fast pulses, no burst was doubled or stretched, and en_fast and the load were back at rest at the end. At the three corners run, edges 6 ns or more apart each gave a full burst on time. The transmitter is meant for edges at least 20 ns apart, and a closer edge may be dropped. slow_cold was not run.
 
 Stability and start-up
 ----------------------
