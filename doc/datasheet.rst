@@ -30,7 +30,10 @@ Pins
 pin        direction  function
 =========  =========  ===========================================================================
 vdd, vss   supply     1.08 to 1.32 V
-data       input      each edge sends one burst; the oneshot's input presents about 0.27 pF
+data       input      each edge sends one burst. About 0.27 pF of gate capacitance by estimate
+                      from the gate widths, and an edge draws more charge than that, because
+                      the Miller charge of the stacked input stage and the set network is
+                      not in the estimate
 c0 to c3   input      coarse tune, thermometer from c0, one cap_cmim unit on every ring node each
 f0 to f7   input      fine tune, binary (f7 is the MSB), the DAC code
 mw0, mw1   input      burst length of 3, 4, 5 or 6 ring half-periods for codes 00 to 11; every
@@ -40,7 +43,9 @@ out        analog     driver drain, tied to vdd by the external 2.5 nH coil
 rf         output     after the on-chip DC block, to the pad and the antenna
 =========  =========  ===========================================================================
 
-The codes are static pins. The pins a0 and a1 of a drive-strength code are not in this revision.
+The codes are static pins, and a code holds only at the supply at which it was found. Search the code at the supply in use, and search again whenever the supply moves by more than a few millivolts. Once the DAC bias has settled, iref alone sets the DAC current, so a static supply change moves the carrier by about the pushing with a constant DAC current in the Supply pushing table, +3.84 to +10.49 GHz/V. A 5 mV change moves it by 19 to 52 MHz, against the 50 MHz of the tuning row. Temperature moves the code much less. slow and slow_cold differ only in temperature (85 C and -20 C), and their 3994 MHz codes from ``make dco-pushing`` are c1 f168 and c1 f187, 19 LSB apart, while the 0.24 V of the supply range moves the carrier by about 0.9 to 2.5 GHz. A large change of temperature can still call for a new search.
+
+The pins a0 and a1 of a drive-strength code are not in this revision.
 
 Operating conditions
 --------------------
@@ -151,7 +156,7 @@ A 300 ps glitch gives one burst. In every run the number of bursts equalled the 
 Stability and start-up
 ----------------------
 
-doorpulse contains no feedback amplifier and no self-biased reference, so no stability or start-up proof applies. The DAC's bias is a diode-connected device fed by iref from outside, and it is present whenever iref flows. The ring is an oscillator that starts from its preset on every EN, and the function bench shows three bursts for three edges at every corner. The enable latch is bistable and its operating point is anchored at idle in every bench (doc/design_notes.rst, Operating point of the whole transmitter).
+doorpulse contains no feedback amplifier and no self-biased reference, so no stability or start-up proof applies. The DAC's bias is a diode-connected device fed by iref from outside. After power-up, or whenever iref starts, iref's 1 uA alone charges the bias node, about 1 pF (doc/blocks/dco.rst, DAC), to the diode's level, and it then settles through the diode with an estimated time constant of about 100 ns. By that estimate the bias takes of the order of a microsecond to settle. No power-up run was made for this revision. Until it has settled the DAC current is wrong, and a DATA edge can give a long burst off its channel, so you must hold the first DATA edge after power-up, or after iref starts, until the bias has charged. The ring is an oscillator that starts from its preset on every EN, and the function bench shows three bursts for three edges at every corner. The enable latch is bistable and its operating point is anchored at idle in every bench (doc/design_notes.rst, Operating point of the whole transmitter).
 
 Real-number model
 -----------------

@@ -39,7 +39,10 @@ because ring1's pull-up enables and preset sit on it. The set network (52 um
 devices on the rising branch, 68 um on the falling branch, a 72 um foot) is wide
 because ``latch_b`` is the one node that every path starts from. The gates of
 the set network are driven from the DATA pin, so its width costs no supply
-energy. By estimate from the gate widths, DATA presents about 0.27 pF.
+energy. By estimate from the gate widths, DATA presents about 0.27 pF of gate
+capacitance. An edge draws more charge than that from its source, because the
+estimate leaves out the Miller charge of the stacked input stage and the set
+network, whose outputs swing against DATA.
 
 ``en_slow`` is one stage after ``en_fast_b`` and ``en_slow_b`` one stage after
 ``en_slow``, so neither loads the fast path. The backstop is an rppd resistor
