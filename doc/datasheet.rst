@@ -30,10 +30,8 @@ Pins
 pin        direction  function
 =========  =========  ===========================================================================
 vdd, vss   supply     1.08 to 1.32 V
-data       input      each edge sends one burst. About 0.27 pF of gate capacitance by estimate
-                      from the gate widths, and an edge draws more charge than that, because
-                      the Miller charge of the stacked input stage and the set network is
-                      not in the estimate
+data       input      each edge sends one burst. About 0.27 pF of gate capacitance by estimate,
+                      and an edge draws more charge than that (doc/blocks/oneshot_mask.rst)
 c0 to c3   input      coarse tune, thermometer from c0, one cap_cmim unit on every ring node each
 f0 to f7   input      fine tune, binary (f7 is the MSB), the DAC code
 mw0, mw1   input      burst length of 3, 4, 5 or 6 ring half-periods for codes 00 to 11; every
@@ -43,7 +41,7 @@ out        analog     driver drain, tied to vdd by the external 2.5 nH coil
 rf         output     after the on-chip DC block, to the pad and the antenna
 =========  =========  ===========================================================================
 
-The codes are static pins, and a code holds only at the supply at which it was found. Search the code at the supply in use, and search again whenever the supply moves by more than a few millivolts. Once the DAC bias has settled, iref alone sets the DAC current, so a static supply change moves the carrier by about the pushing with a constant DAC current in the Supply pushing table, +3.84 to +10.49 GHz/V. A 5 mV change moves it by 19 to 52 MHz, against the 50 MHz of the tuning row. Temperature moves the code much less. slow and slow_cold differ only in temperature (85 C and -20 C), and their 3994 MHz codes from ``make dco-pushing`` are c1 f168 and c1 f187, 19 LSB apart, while the 0.24 V of the supply range moves the carrier by about 0.9 to 2.5 GHz. A large change of temperature can still call for a new search.
+The codes are static pins, and a code holds only at the supply at which it was found. Search the code at the supply in use, and search again whenever the supply moves by more than a few millivolts. Once the DAC bias has settled, iref alone sets the DAC current, so a static supply change moves the carrier by about the pushing with a constant DAC current in the Supply pushing table, +3.84 to +10.49 GHz/V. A 5 mV change moves it by 19 to 52 MHz, against the 50 MHz of the tuning row. Temperature moves the code much less. slow and slow_cold differ only in temperature (85 C and -20 C), and their 3994 MHz codes from ``make dco-pushing`` are c1 f168 and c1 f187, 19 LSB apart. A large change of temperature can still call for a new search.
 
 The pins a0 and a1 of a drive-strength code are not in this revision.
 

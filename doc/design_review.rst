@@ -123,7 +123,7 @@ The plan was reviewed before design work began. Each finding below has the case 
      - none in this revision. The model sends the MW code's half-periods, so its burst is shorter than the transistors' by about one half-period. The spectral peak that model_peak compares does not depend on it
      - model bench (peak only); the burst's window count is not yet printed
    * - R23
-     - DATA presents about 0.27 pF of gate capacitance by estimate, and an edge draws more with the Miller charge. The benches drive it from 100 ohm with a 100 ps edge
+     - DATA presents about 0.27 pF of gate capacitance by estimate, and an edge draws more charge. The benches drive it from 100 ohm with a 100 ps edge
      - bench easier than a real DATA driver; threatens latency rows
      - none in this revision
      - none yet

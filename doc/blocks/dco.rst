@@ -24,7 +24,7 @@ DAC
 
 iref flows into a 0.15 um x 4 um diode. Each of the four tails has a 6 um base unit and eight binary units at L = 0.5 um, each behind an NMOS switch on its f pin. The bit widths were set from a DC sweep so that the steps at codes 31, 63 and 127 stay within 1.3 LSB. At typical and 0.3 V on the tail, the base gives 177 uA and code 255 gives 996 uA, about 3.2 uA per LSB.
 
-The bias node carries two MIM capacitors, Cbias (9.8 um x 9.8 um) to VSS and Cpush (10 um x 10 um) to VDD, besides the gates of the tails, about 1 pF in all. The diode sets the DC level with an estimated time constant of about 100 ns, so above about 1 MHz the bias follows VDD by the capacitive ratio, 0.15 at typical. The tail current then rises with VDD during a burst and under 100 MHz ripple, while iref still sets it between bursts. The ratio was chosen for d(ln I)/d(ln VDD) = 1 at typical. Cpush carries no DC current, so the DAC still draws nothing from VDD in idle, and once iref has charged it after power-up the bias stays present between bursts, so no node settles when en_fast rises. For this the DAC has its own vdd pin, the last in its port list.
+The bias node carries two MIM capacitors, Cbias (9.8 um x 9.8 um) to VSS and Cpush (10 um x 10 um) to VDD, besides the gates of the tails, about 1 pF in all. The diode sets the DC level with an estimated time constant of about 100 ns, so above about 1 MHz the bias follows VDD by the capacitive ratio, 0.15 at typical. The tail current then rises with VDD during a burst and under 100 MHz ripple, while iref still sets it between bursts. The ratio was chosen for d(ln I)/d(ln VDD) = 1 at typical. Cpush carries no DC current, so the DAC still draws nothing from VDD in idle, and the bias, once iref has charged it after power-up, stays present between bursts, so no node settles when en_fast rises. For this the DAC has its own vdd pin, the last in its port list.
 
 The supply tracking at the 3994 MHz code, with the tails held at 0.4 V and 100 MHz on the supply, from bench/blocks/dco_pushing.sp:
 
